@@ -1,0 +1,31 @@
+inmove: HOLD with 10 uA sampled, photocurrent stepped to zero, then a slow ramp from 0 to 30 uA
+.include spice/afe.spice
+.include spice/core.spice
+.include spice/tia.spice
+.include spice/phases.spice
+.include benches/drive.spice
+
+* supplies rise from zero, so the run starts from a defined power-up
+vvdd vdd 0 pwl(0 0 0.2u {vdd})
+vvddd vddd 0 pwl(0 0 0.2u {vddd})
+
+* WAKE at 1 us, SAMPLE 6 to 8 us, HOLD from 8 us
+vpwr_on pwr_on_in 0 pwl(0 0 1u 0 1.001u {vddd})
+vsample sample_in 0 pwl(0 0 6u 0 6.001u {vddd} 8u {vddd} 8.001u 0)
+vhold hold_in 0 pwl(0 0 6u 0 6.001u {vddd})
+* 10 uA to 9 us, 0 to 11 us, ramp to 30 uA at 31 us
+ipd in 0 pwl(0 0 0.5u 0 0.52u 10u 9u 10u 9.02u 0 11u 0 31u 30u)
+
+xdrive vddd 0 pwr_on_in sample_in hold_in pwr_on sample hold drive
+xafe vdd vddd 0 in out vref pwr_on sample hold afe
+cpd in 0 2p
+cload out 0 5p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10n 31u uic
+wrdata inmove.dat v(out) v(in)
+.endc
+.end

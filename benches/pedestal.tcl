@@ -1,0 +1,19 @@
+# pedestal figures from pedestal.dat
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+set data [measure::load [file join $::env(SIGNOFF_DIR) pedestal.dat]]
+
+set read [expr {[measure::at $data v(out) 21.9e-6] - [measure::at $data v(vref) 21.9e-6]}]
+set step [expr {[measure::at $data v(out) 29.9e-6] - [measure::at $data v(out) 21.9e-6]}]
+set rt [expr {$step / 10e-6}]
+if {$rt < 20e3} {
+    error "transimpedance $rt Ohm from the 10 uA step is not plausible"
+}
+
+puts "pedestal_na = [expr {abs($read) / $rt * 1e9}]"
+puts "pedestal_signed_na = [expr {$read / $rt * 1e9}]"
+puts "rt_kohm = [expr {$rt / 1e3}]"
+puts "x_sample_v = [measure::at $data v(xafe.xcore.x) 7.95e-6]"
+puts "g_sample_v = [measure::at $data v(xafe.xcore.g) 7.95e-6]"
+puts "x_step_v = [expr {[measure::at $data v(xafe.xcore.x) 7.95e-6] - [measure::at $data v(vref) 7.95e-6]}]"
+puts "out_min_hold_v = [measure::minimum $data v(out) 8e-6 10e-6]"

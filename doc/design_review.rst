@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan of the channel was reviewed before any circuit was drawn, and a second reading of the
+plan added one more case. Every finding below is a failing case worked by hand from the kit's
+models and Liberty files. The table gives the fix now in the design and the run that covers it.
+No limit of the specification was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - The 2 MHz clock runs in SLEEP. At fast and 1.32 V, 16 flip-flops on the free-running
+       clock draw 0.6 to 0.9 uA, so the 1 uA power-down row fails before any leakage.
+     - high
+     - Only the two ``en`` synchroniser flip-flops see the free-running clock. Every other
+       flip-flop sits behind one sg13g2_lgcp_1 that is off in SLEEP.
+     - ``frame`` at fast prints ``pd_ua`` averaged over 20 clock cycles of SLEEP with ``clk``
+       running, and the ``vddd`` share apart (``pd_vddd_ua``).
+   * - 2
+     - ``x`` stepped by 1.0 to 1.3 V at fast between SAMPLE and HOLD, because ``g`` follows
+       ``vdd`` while ``vref`` followed ``in``. S2 then dumps about 1 pC into the summing node.
+     - high
+     - ``vref`` is a replica of the held gate level at 15 uA less 0.3 V (``mr2`` and ``r2`` in
+       the bias), so the step stays under 0.4 V at every corner.
+     - ``pedestal`` prints ``x_sample_v``, ``x_step_v`` and ``out_min_hold_v``; ``settle``
+       prints ``x_sample_v`` and ``out_min_hold_v``.
+   * - 3
+     - S1 balanced at g = vdd/2, where ``g`` never sits. At fast the PMOS half injects about
+       four times the NMOS half and the net charge changes sign between corners.
+     - medium
+     - S1 is a minimum transmission gate balanced at the held ``g`` of about 1.7 V at
+       typical. The triode memory of the regulated-cascode mirror is the fallback.
+     - ``pedestal`` at every corner with 10 mismatch samples.
+   * - 4
+     - An op-amp offset sigma of 2 mV is 44 nA at fast (Rt = 45.5 kOhm), only 2.3 sigma of the
+       100 nA share.
+     - medium
+     - 36 um2 input devices and 16 um2 loads for a sigma near 1 mV.
+     - ``pedestal`` with 10 mismatch samples at every corner.
+   * - 5
+     - Settling bands were fixed voltages or fractions of the absolute output.
+     - medium
+     - Every band is 0.5% of the step measured in the same run; ``wake`` takes its band from
+       Rt times 10 uA measured by a later step.
+     - The measurement tests: exponentials with 0.91 V and 1.09 V steps that must fail with
+       0.52% left at 2 us and pass with 0.48%.
+   * - 6
+     - A break-before-make gap of 5 to 30 ns lets ``x`` slew MC out of saturation, after
+       which ``in`` droops and the booster rails.
+     - high
+     - The gap is 1 to 5 ns at every corner.
+     - The phase driver's own corner runs; ``settle`` with the step on the HOLD edge.
+   * - 7
+     - The clocked wake starts 1 to 1.5 cycles late and the memory gate must be pulled from
+       ``vdd`` to ``vbp_track``; a final value taken at the end of WAKE passes by construction.
+     - medium
+     - SLEEP and WAKE differ only in ``pwr_on`` and the clamp, both combinational from ``en``.
+       ``wake`` holds WAKE for 15 us and takes its final value there.
+     - ``wake`` at every corner; ``frame`` with ``en`` rising mid-period of ``clk``.
+   * - 8
+     - The level shifters have no defined state while ``vddd`` is absent, so the bias can run
+       and S1 and S2 can close together.
+     - high
+     - The phase driver holds the SLEEP configuration until ``vddd`` is present.
+     - The phase driver's power-sequence run.
+   * - 9
+     - A plain beta multiplier moves about 2(lambda_n + lambda_p) per volt, so the 100 us ramp
+       start-up row needs supply rejection.
+     - medium
+     - Cascoded mirrors in the bias; start-up figures are read on a bias current.
+     - ``startup`` prints ``start_us``, ``ramp_us`` and ``supply_sensitivity_pct_per_v`` from
+       3.6 to 2.85 V.
+   * - 10
+     - WAKE clips at slow above about 28 uA.
+     - low
+     - WAKE reads 0 to 20 uA like a plain transimpedance stage. Above that it clips and must
+       recover within SAMPLE.
+     - Not run yet; listed in the pending list.
+   * - 11
+     - Fault reruns and 2-core CI were under-counted.
+     - low
+     - Faults aim at short benches (``startup`` for the start-up slip).
+     - CI prints the time of every run.
+   * - 12
+     - ``sample`` and ``hold`` change together at the end of SAMPLE through separate level
+       shifters. If ``hold`` rises late, the driver sees 00 after S1 has opened and S0 closes
+       for about 1 ns, which moves ``g`` by about 11 mV, or 0.55 uA.
+     - high
+     - ``hold`` is high in SAMPLE, HOLD and READ, and S0 is on only while it is low, so at the
+       end of SAMPLE only ``sample`` changes. Both come straight from flip-flops.
+     - The sequencer testbench checks that only ``sample`` changes at the SAMPLE to HOLD edge;
+       ``frame`` runs the synthesised sequencer through the phase driver.
