@@ -26,6 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n 30u uic
-wrdata pedestal.dat v(out) v(vref) v(in) v(xafe.xcore.x) v(xafe.xcore.g)
+let mc_vds = v(xafe.xcore.x) - v(in)
+wrdata pedestal.dat mc_vds v(out) v(vref) v(in) v(xafe.xcore.x) v(xafe.xcore.g)
 .endc
 .end

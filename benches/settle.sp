@@ -26,6 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n 14u uic
-wrdata settle.dat v(out) v(vref) v(in) v(xafe.xcore.x)
+let mc_vds = v(xafe.xcore.x) - v(in)
+wrdata settle.dat mc_vds v(out) v(vref) v(in) v(xafe.xcore.x)
 .endc
 .end
