@@ -5,8 +5,8 @@ set data [measure::load [file join $::env(SIGNOFF_DIR) frame.dat]]
 set logic [expr {0.5 * [measure::at $data v(vddd) 1e-6]}]
 
 set enable [measure::crossing $data v(en_in) $logic rise 1]
-set read_start [measure::crossing $data v(valid) $logic rise 1]
-set read_end [measure::crossing $data v(valid) $logic fall 1]
+set read_start [measure::crossing $data v(valid) $logic rise 1 $enable]
+set read_end [measure::crossing $data v(valid) $logic fall 1 $read_start]
 if {$read_end - $read_start < 3e-6} {
     error "READ lasted [expr {($read_end - $read_start) * 1e6}] us"
 }

@@ -14,5 +14,5 @@ lassign [measure::inl $levels $values] worst signed index
 
 puts "inl_pct = $worst"
 puts "inl_signed_pct = $signed"
-puts "inl_worst_ua = [lindex $levels $index]"
+puts "inl_worst_ua = [expr {[lindex $levels $index] * 1e6}]"
 puts "full_scale_v = [expr {[lindex $values end] - [lindex $values 0]}]"

@@ -26,4 +26,8 @@ set high [measure::at $data bias_ua 160e-6]
 set low [measure::at $data bias_ua 200e-6]
 set nominal [measure::at $data bias_ua 149e-6]
 puts "bias_ua = $nominal"
-puts "supply_sensitivity_pct_per_v = [expr {($high - $low) / $nominal / 0.75 * 100}]"
+if {abs($nominal) < 0.1} {
+    puts "note = no supply sensitivity, the bias is off"
+} else {
+    puts "supply_sensitivity_pct_per_v = [expr {($high - $low) / $nominal / 0.75 * 100}]"
+}
