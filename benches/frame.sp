@@ -10,10 +10,12 @@ vvdd vdd 0 pwl(0 0 0.2u {vdd})
 vvddd vddd 0 pwl(0 0 0.2u {vddd})
 
 * 2 MHz clock, rising edges at 0.25 us + k 0.5 us; reset released at 1.1 us;
-* en rises mid-period at 2.0 us and falls at 4.0 us, so exactly one frame runs
-vclk clk_in 0 pulse(0 {vddd} 0.25u 1n 1n 249n 500n)
+* the clock edges carry points every 0.1 ns for 2 ns, because the kit cells stop ngspice
+* with "timestep too small" at plain pulse edges
+* en rises between clock edges at 2.1 us and falls at 4.1 us, so exactly one frame runs
+vclk clk_in 0 pwl(0.0n 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1.0n 0 1.1n 0 1.2n 0 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0 2.0n 0 250.0n 0 250.1n {0.1*vddd} 250.2n {0.2*vddd} 250.3n {0.3*vddd} 250.4n {0.4*vddd} 250.5n {0.5*vddd} 250.6n {0.6*vddd} 250.7n {0.7*vddd} 250.8n {0.8*vddd} 250.9n {0.9*vddd} 251.0n {vddd} 251.1n {vddd} 251.2n {vddd} 251.3n {vddd} 251.4n {vddd} 251.5n {vddd} 251.6n {vddd} 251.7n {vddd} 251.8n {vddd} 251.9n {vddd} 252.0n {vddd} 252.1n {vddd} 252.2n {vddd} 252.3n {vddd} 252.4n {vddd} 252.5n {vddd} 252.6n {vddd} 252.7n {vddd} 252.8n {vddd} 252.9n {vddd} 253.0n {vddd} 499.0n {vddd} 499.1n {0.9*vddd} 499.2n {0.8*vddd} 499.3n {0.7*vddd} 499.4n {0.6*vddd} 499.5n {0.5*vddd} 499.6n {0.4*vddd} 499.7n {0.3*vddd} 499.8n {0.2*vddd} 499.9n {0.1*vddd} 500.0n 0 r=0)
 vrst rst_n_in 0 pwl(0 0 1.1u 0 1.101u {vddd})
-ven en_in 0 pwl(0 0 2u 0 2.001u {vddd} 4u {vddd} 4.001u 0)
+ven en_in 0 pwl(0 0 2.1u 0 2.101u {vddd} 4.1u {vddd} 4.101u 0)
 xbuf_clk clk clk_in vddd 0 sg13g2_buf_1
 xbuf_rst rst_n rst_n_in vddd 0 sg13g2_buf_1
 xbuf_en en en_in vddd 0 sg13g2_buf_1
