@@ -49,7 +49,7 @@ flip-flop stacks, reaches NaN and never recovers on the smaller retries. The fra
 writes every logic edge as a PWL with a corner at least every 0.25 ns through the ramp and
 for a while after it (the clock as one repeated period). Every corner is a breakpoint, so the
 step stays small across the edge, and the run finishes at every corner with the project's gear
-and 1e-4 settings. The whole frame takes about 9 minutes of simulation at typical.
+and 1e-4 settings. The whole frame takes about 10 minutes of simulation at each corner (608 to 620 s in CI).
 
 Drain-source room of MC at the HOLD edge
 ----------------------------------------

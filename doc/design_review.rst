@@ -56,7 +56,9 @@ No limit of the specification was eased.
        which ``in`` droops and the booster rails.
      - high
      - The gap is 1 to 5 ns at every corner.
-     - The phase driver's own corner runs; ``settle`` with the step on the HOLD edge.
+     - The phase driver's corner runs (gaps of 1.8 to 1.9 ns at tt, slow and fast), made
+       outside the project and not kept as a bench yet; ``settle`` with the step on the HOLD
+       edge prints MC's drain-source room (``mc_vds_hold_edge_v``).
    * - 7
      - The clocked wake starts 1 to 1.5 cycles late and the memory gate must be pulled from
        ``vdd`` to ``vbp_track``; a final value taken at the end of WAKE passes by construction.
@@ -68,8 +70,10 @@ No limit of the specification was eased.
      - The level shifters have no defined state while ``vddd`` is absent, so the bias can run
        and S1 and S2 can close together.
      - high
-     - The phase driver holds the SLEEP configuration until ``vddd`` is present.
-     - The phase driver's power-sequence run.
+     - Each level shifter carries a ``vddd`` detector that forces the SLEEP state while
+       ``vddd`` is absent, at under 2 nA from ``vdd`` at fast.
+     - The phase driver's power-sequence run (vdd ramped to 3.6 V with ``vddd`` at 0, then
+       ``vddd`` rising), made outside the project and not kept as a bench yet.
    * - 9
      - A plain beta multiplier moves about 2(lambda_n + lambda_p) per volt, so the 100 us ramp
        start-up row needs supply rejection.

@@ -24,7 +24,43 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 
 ## Results
 
-RESULTS_TABLE
+Figures below are copied from the table that `signoff run signoff/kirdarkcancel.toml` wrote
+(build/signoff/kirdarkcancel/spec/table.md) when `.ci/run` ran on a clean clone of revision
+fd818ad on 2026-12-22. Every figure comes from the schematic: the leaf cells netlisted from
+xschem with estimated wire loads, no layout is drawn yet. Rows with mismatch (pedestal) ran 10
+fixed-seed samples at each corner. Rows marked not measured belong to parts that are not built
+yet and stand in signoff/pending, as does the noise stretch row.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Residual pedestal, input-referred, 10 uA dark sampled, 10 us hold, zero signal, no trim | at most 200 | 103.19 | nA | fast sample 7 | 1.9747 | 103.19 | met on the schematic |
+| Integral nonlinearity over 0 to 20 uA, eleven-level stepped read, of full scale | at most 0.5 | 0.00062097 | % | slow | 0.00045639 | 0.00062097 | met on the schematic |
+| Wake from the enable edge to the output within 0.5% of final, 10 uA tracked | at most 5 | 1.9316 | us | slow | 1.24 | 1.9316 | met on the schematic |
+| Read-phase settling to within 0.5% of the final step | at most 2 | 0.7323 | us | slow | 0.44967 | 0.7323 | met on the schematic |
+| Input node movement over 0 to 30 uA | at most 20 | 1.0052 | mV | slow | 0.9691 | 1.0052 | met on the schematic |
+| Active power from both supplies | at most 1.4 | 0.47247 | mW | tt | 0.47247 | 0.47247 | met on the schematic |
+| Power-down current from both supplies | at most 1 | 0.75027 | uA | fast | 0.75027 | 0.75027 | met on the schematic |
+| Input-referred noise, rms, an estimate from .noise plus sampled kT/C | at most 15 | 29.722 | nA | fast | 18.044 | 29.722 | missed on the schematic (stretch) |
+| Hold droop over 100 us at 85 C | at most 50 | 2.1571 | nA | fast temp=85 | 0.9468 | 2.1571 | met on the schematic (stretch) |
+| Whole channel with its logic, one frame, signal read at typical | at least 9.7, at most 10.3 | 9.8622 | uA | tt | 9.8622 | 9.8622 | met on the schematic |
+| Whole channel with its logic, one frame, signal read at every corner | at least 8.5, at most 11.5 | 8.9772 | uA | fast | 8.9772 | 10.77 | met on the schematic |
+| Transimpedance loop phase margin, loaded by the core | at least 60 | 63.634 | deg | fast | 63.634 | 73.617 | met on the schematic |
+| Input regulated-cascode loop phase margin, 2 pF photodiode, 0 to 30 uA | at least 60 | 66.868 | deg | fast | 66.868 | 69.132 | met on the schematic |
+| Memory regulated-cascode loop phase margin | at least 60 | 86.068 | deg | fast | 86.068 | 87.457 | met on the schematic |
+| Memory loop phase margin while sampling, 0 and 10 uA dark | at least 60 | 87.283 | deg | fast | 87.283 | 88.615 | met on the schematic |
+| Bias start-up from the enable edge to within 1% of final | at most 2 | 0.25055 | us | slow | 0.18164 | 0.25055 | met on the schematic |
+| Bias start-up on a 100 us supply ramp, from 95% of vdd to within 1% of final | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Model against transistors on residual pedestal, same corner | at most 20 |  | nA |  |  |  | not measured |
+| Self-checking sequencer bench with the model, failures | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Stock OpenROAD flow, routing violations | at most 0 |  |  |  |  |  | not measured |
+| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+One frame at typical from the `frame` bench of the same run (schematic), drawn by
+scripts/plot_frame.tcl:
+
+![out, vref and the sequencer outputs through one frame at typical](doc/frame_tt.png)
 
 ## Ports
 
@@ -64,7 +100,7 @@ The IHP SG13G2 kit is expected under `$PDK_ROOT` (default /opt/pdk).
 
 ## Use
 
-`make` builds the netlists and the sequencer, runs one frame at typical and prints the read
+`make` builds the netlists and the sequencer, runs one frame at typical (about 10 minutes) and prints the read
 current, and writes build/frame_tt.png with `out` and the phases. `make test` runs the own tests
 (measurements, netlist writer and sequencer) and then `signoff run` on
 signoff/kirdarkcancel.toml. `make sim BENCH=pedestal CORNER=slow` runs one bench at one corner.
