@@ -42,7 +42,9 @@ No limit of the specification was eased.
      - An op-amp offset sigma of 2 mV is 44 nA at fast (Rt = 45.5 kOhm), only 2.3 sigma of the
        100 nA share.
      - medium
-     - 36 um2 input devices and 16 um2 loads for a sigma near 1 mV.
+     - 36 um2 input devices and 16 um2 loads. Over 10 samples the signed pedestal has a
+       sigma of 38 to 45 nA at the three corners (schematic), about 2 mV if it were all op-amp
+       offset, so the plan's 1.4 mV is not shown yet. The worst sample is 103 nA at fast.
      - ``pedestal`` with 10 mismatch samples at every corner.
    * - 5
      - Settling bands were fixed voltages or fractions of the absolute output.

@@ -71,7 +71,7 @@ scripts/plot_frame.tcl:
 | vss | supply | 0 V | ground and substrate |
 | in | input | near 0.7 V | photodiode cathode; the photocurrent leaves this node |
 | out | output | vref to vref + 1.1 V | vref + Rt times the signal current, into up to 5 pF |
-| vref | output | about 1.35 to 2.0 V | the output's zero, a high-impedance sense for a pseudo-differential ADC |
+| vref | output | 1.35 V (slow) to 1.67 V (fast) | the output's zero, a high-impedance sense for a pseudo-differential ADC |
 | clk | input | vddd | 2 MHz clock, free-running |
 | rst_n | input | vddd | asynchronous reset, active low |
 | en | input | vddd | a rising edge starts a frame; frames follow back to back while it stays high |
