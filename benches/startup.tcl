@@ -8,7 +8,7 @@ set data [measure::load [file join $::env(SIGNOFF_DIR) startup.dat]]
 proc start_time {data edge final window} {
     set level [measure::at $data bias_ua $final]
     if {abs($level) < 0.1} {
-        puts "note = bias current stayed at $level uA"
+        puts "note: bias current stayed at $level uA"
         return [expr {$window * 1e6}]
     }
     # band: 1% of the final current itself, not of the change since the edge
@@ -27,7 +27,7 @@ set low [measure::at $data bias_ua 200e-6]
 set nominal [measure::at $data bias_ua 149e-6]
 puts "bias_ua = $nominal"
 if {abs($nominal) < 0.1} {
-    puts "note = no supply sensitivity, the bias is off"
+    puts "note: no supply sensitivity, the bias is off"
 } else {
     puts "supply_sensitivity_pct_per_v = [expr {($high - $low) / $nominal / 0.75 * 100}]"
 }
