@@ -62,7 +62,9 @@ let gm1 = abs($out_nudged - $out_dark)/rt/5m
 set rt_v = "$&rt"
 set gm1_v = "$&gm1"
 
-noise v(out) ipd dec 20 1k 1g
+* one summary per run, so the integrated plot lists every device
+noise v(out) ipd dec 20 1k 1g 1
+print all > noise_all.txt
 
 let read_na = onoise_total/$rt_v*1e9
 let ktc_na = sqrt(1.380649e-23*$kelvin/2p)*$gm1_v*1e9

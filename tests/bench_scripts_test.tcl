@@ -678,12 +678,74 @@ case stab_no_unity {
 
 broken_cases stab [file join $scratch stab_worst_second] stab_tia_0.dat phase_deg {no loop-gain files} stab stab_tia
 
+# Noise contributors: a listing as ngspice's print all writes it
+proc noise_listing {name entries} {
+    set folder [run_folder $name]
+    set channel [open [file join $folder noise_all.txt] w]
+    foreach {entry value} $entries {
+        puts $channel "$entry = $value"
+    }
+    close $channel
+    return $folder
+}
+
+proc noise_first_device {folder} {
+    set channel [open [file join $folder noise_contributors.txt] r]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [lindex [regexp -all -inline {\S+} [lindex $lines 1]] 0]
+}
+
+# Bias device 0.6 mV (its parts below it), input device 0.8 mV, of 1 mV
+set noise_bias_small {
+    onoise_total 1.0e-03
+    onoise_total_n.xloops.xbias.xmn1.nsg13_hv_nmos 6.0e-04
+    onoise_total_n.xloops.xbias.xmn1.nsg13_hv_nmos_idid 5.0e-04
+    onoise_total_n.xloops.xbias.xmn1.nsg13_hv_nmos_flicker 3.3e-04
+    inoise_total_n.xloops.xin.xmdn.nsg13_hv_nmos 9.0e-03
+    onoise_total_n.xloops.xin.xmdn.nsg13_hv_nmos 8.0e-04
+    {onoise_total_n.xloops.xrf.nr1_body thermal noise} 1.0e-05
+}
+
+case noise_largest_last {
+    set folder [noise_listing noise_largest_last $noise_bias_small]
+    set result [figures $folder noise]
+    expect_figure $result output_noise_uv 1000.0 0.01
+    expect_figure $result top_share_pct 64.0 0.01
+    expect_figure $result bias_share_pct 36.0 0.01
+    if {[noise_first_device $folder] ne "xloops.xin.xmdn"} {
+        error "first contributor is [noise_first_device $folder]"
+    }
+}
+
+case noise_largest_first {
+    set folder [noise_listing noise_largest_first [string map {6.0e-04 8.0e-04 8.0e-04 6.0e-04} $noise_bias_small]]
+    set result [figures $folder noise]
+    expect_figure $result top_share_pct 64.0 0.01
+    expect_figure $result bias_share_pct 64.0 0.01
+    if {[noise_first_device $folder] ne "xloops.xbias.xmn1"} {
+        error "first contributor is [noise_first_device $folder]"
+    }
+}
+
+case noise_missing_listing {
+    expect_failure [run_folder noise_missing_listing] {no integrated noise listing} noise
+}
+
+case noise_no_total {
+    expect_failure [noise_listing noise_no_total [lrange $noise_bias_small 2 end]] {no onoise_total} noise
+}
+
+case noise_garbled {
+    expect_failure [noise_listing noise_garbled [string map {8.0e-04 high} $noise_bias_small]] {"high" is not a number} noise
+}
+
 # Every script needs SIGNOFF_DIR
 case no_signoff_dir {
     set saved $env(SIGNOFF_DIR)
     unset env(SIGNOFF_DIR)
     set quiet {}
-    foreach script {pedestal inl wake settle inmove droop startup frame stab} {
+    foreach script {pedestal inl wake settle inmove droop startup frame stab noise} {
         if {![catch {exec tclsh benches/$script.tcl stab_tia 2>@1}]} {
             lappend quiet $script
         }

@@ -396,3 +396,9 @@ C {lab_pin.sym} 960 1760 0 0 {name=l_r2_P sig_type=std_logic lab=vg}
 N 960 1850 960 1880 {lab=vref}
 C {lab_pin.sym} 960 1880 0 0 {name=l_r2_M sig_type=std_logic lab=vref}
 T {60 kOhm x 5 uA gives the 0.3 V shift} 1005 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1280 1820 0 0 {name=cv model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+N 1280 1790 1280 1760 {lab=vref}
+C {lab_pin.sym} 1280 1760 0 0 {name=l_cv_P sig_type=std_logic lab=vref}
+N 1280 1850 1280 1880 {lab=vdd}
+C {lab_pin.sym} 1280 1880 0 0 {name=l_cv_M sig_type=std_logic lab=vdd}
+T {1.5 pF, filters the sink's noise, larger slows wake} 1325 1865 0 0 0.2 0.2 {}

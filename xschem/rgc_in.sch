@@ -109,3 +109,9 @@ C {lab_pin.sym} 1300 320 0 0 {name=l_mcb_S sig_type=std_logic lab=vss}
 N 1300 260 1330 260 {lab=vss}
 C {lab_pin.sym} 1330 260 0 1 {name=l_mcb_B sig_type=std_logic lab=vss}
 T {holds MC off in sleep} 1325 305 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=cf model=cap_cmim w=58u l=58u m=1 spiceprefix=X}
+N 1600 -30 1600 -60 {lab=ibn}
+C {lab_pin.sym} 1600 -60 0 0 {name=l_cf_P sig_type=std_logic lab=ibn}
+N 1600 30 1600 60 {lab=vss}
+C {lab_pin.sym} 1600 60 0 0 {name=l_cf_M sig_type=std_logic lab=vss}
+T {5 pF on the I_B0 gates, bias noise corner near 1 MHz} 1645 45 0 0 0.2 0.2 {}
