@@ -15,6 +15,6 @@ xwy y vss cparasitic c=20f
 xwi in vss cparasitic c=30f
 xopamp vdd vss vref y ao ibn_amp pwr opamp
 xrf y ob vss rppd w=0.5u l=97u m=1 b=0
-xcf y ob cap_cmim w=36.5u l=36.5u m=1
+xcf y ob cap_cmim w=52u l=52u m=1
 xwo ob vss cparasitic c=20f
 .ends loops

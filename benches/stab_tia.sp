@@ -1,5 +1,5 @@
-stab_tia: transimpedance loop loaded by the core, Middlebrook double injection at the op-amp output
-.include benches/loops.spice
+stab_tia: transimpedance loop around the core, Middlebrook double injection at the op-amp output
+.include spice/core.spice
 
 vvdd vdd 0 {vdd}
 vpwr pwr 0 {vdd}
@@ -14,38 +14,44 @@ vs2 s2 0 0
 vs2_b s2_b 0 {vdd}
 
 * two copies: one takes the voltage injection, the other the current injection
+xbias_v vdd 0 pwr pwr_b ibn_in_v ibp_in_v ibn_mem_v ibn_amp_v vref_v vbp_track_v bias
+xcore_v vdd 0 in_v y_v vbp_track_v ibn_in_v ibp_in_v ibn_mem_v pwr_b s0 s0_b s1 s1_b s2 s2_b core
+xamp_v vdd 0 vref_v y_v ao_v ibn_amp_v pwr opamp
+xrf_v y_v out_v 0 rppd w=0.5u l=97u m=1 b=0
+xcf_v y_v out_v cap_cmim w=52u l=52u m=1
+xwo_v out_v 0 cparasitic c=20f
+vinj_v out_v ao_v 0 ac 1
 ipd_v in_v 0 10u
 cpd_v in_v 0 2p
 cload_v out_v 0 5p
-vin_v mg_v bo_v 0
-vmem_v gcm_v gca_v 0
-vsample_v s1x_v x_v 0
-vinj_v out_v ao_v 0 ac 1
-xloops_v vdd 0 in_v out_v vref_v g_v pwr pwr_b s0 s0_b s1 s1_b s2 s2_b bo_v mg_v gca_v gcm_v s1x_v x_v ao_v out_v loops
 
+xbias_i vdd 0 pwr pwr_b ibn_in_i ibp_in_i ibn_mem_i ibn_amp_i vref_i vbp_track_i bias
+xcore_i vdd 0 in_i y_i vbp_track_i ibn_in_i ibp_in_i ibn_mem_i pwr_b s0 s0_b s1 s1_b s2 s2_b core
+xamp_i vdd 0 vref_i y_i ao_i ibn_amp_i pwr opamp
+xrf_i y_i out_i 0 rppd w=0.5u l=97u m=1 b=0
+xcf_i y_i out_i cap_cmim w=52u l=52u m=1
+xwo_i out_i 0 cparasitic c=20f
+vinj_i out_i ao_i 0
+iinj_i 0 ao_i 0 ac 1
 ipd_i in_i 0 10u
 cpd_i in_i 0 2p
 cload_i out_i 0 5p
-vin_i mg_i bo_i 0
-vmem_i gcm_i gca_i 0
-vsample_i s1x_i x_i 0
-vinj_i out_i ao_i 0
-iinj_i 0 ao_i 0 ac 1
-xloops_i vdd 0 in_i out_i vref_i g_i pwr pwr_b s0 s0_b s1 s1_b s2 s2_b bo_i mg_i gca_i gcm_i s1x_i x_i ao_i out_i loops
 
-* held gate for HOLD, set from the sampling point
+* Hold the memory gate through 1 GOhm at the level it took while sampling. The gate is
+* no port of the core, so the resistors reach its inner net.
 vgset gset 0 2
-rgset_v gset g_v 1e9 noisy=0
-rgset_i gset g_i 1e9 noisy=0
+rgset_v gset xcore_v.g 1e9 noisy=0
+rgset_i gset xcore_i.g 1e9 noisy=0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* sample 10 uA, then HOLD with the gate held
 op
 let supply = v(vdd)
-let held = v(g_v)
+let held = v(xcore_v.g)
 set supply_v = "$&supply"
 set held_v = "$&held"
 alter vs1 dc = 0
@@ -53,6 +59,7 @@ alter vs1_b dc = $supply_v
 alter vs2 dc = $supply_v
 alter vs2_b dc = 0
 alter vgset dc = $held_v
+
 set point = 0
 foreach current 0 10u 20u 30u
   alter ipd_v dc = $current

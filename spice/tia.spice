@@ -4,7 +4,7 @@
 xamp vdd vss vref y out ibias pwr opamp
 * 0.5 um x 97 um rppd is 50 kOhm at typical
 xrf y out vss rppd w=0.5u l=97u m=1 b=0
-* 2 pF puts the feedback zero on the pole of the summing node
-xcf y out cap_cmim w=36.5u l=36.5u m=1
+* 4 pF narrows the read bandwidth to about 0.8 MHz and still settles in 1.3 us at slow
+xcf y out cap_cmim w=52u l=52u m=1
 xwo out vss cparasitic c=20f
 .ends tia
