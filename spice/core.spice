@@ -7,10 +7,4 @@ xamp vdd vss d1 gc ibn_mem mem_amp
 xs0 vbp_track g s0 s0_b vdd vss tg
 xs1 g x s1 s1_b vdd vss tg_sample
 xs2 x y s2 s2_b vdd vss tg
-
-* wire loads
-xwx x vss cparasitic c=20f
-xwg g vss cparasitic c=10f
-xwy y vss cparasitic c=20f
-xwi in vss cparasitic c=30f
 .ends core

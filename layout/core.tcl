@@ -1,0 +1,395 @@
+# Drawn core: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
+
+# device sizes (um), as in the schematics
+array set size {
+    m1   {w 4    l 2.5}
+    m2   {w 10   l 1}
+    ma   {w 10   l 1}
+    md   {w 2    l 4}
+    ml   {w 2    l 4}
+    s0n  {w 2    l 0.45}
+    s0p  {w 4    l 0.45}
+    s1n  {w 0.6  l 0.45}
+    s1p  {w 0.3  l 0.45}
+    s2n  {w 2    l 0.45}
+    s2p  {w 4    l 0.45}
+    mdn  {w 4    l 4}
+    mb0  {w 4    l 4}
+    mdp  {w 2    l 4}
+    mlb  {w 2    l 4}
+    mbst {w 4    l 1}
+    mc   {w 20   l 1}
+    mcl  {w 2    l 0.5}
+    mcb  {w 1    l 0.5}
+    ch   {w 36.5 l 36.5}
+    cc   {w 10   l 10}
+    cb   {w 20   l 20}
+    cf   {w 58   l 58}
+}
+
+set gds build/layout/core.gds
+
+# drawing helpers, all in um
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    set h [expr {$side / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc hwire {layer y x1 x2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# via stack from metal lo to metal hi; even metals run vertically, odd ones horizontally,
+# so each pad is as wide as its wire across it; TopVia1 lands on a 1 um Metal5 island
+proc pad {k x y} {
+    if {$k % 2} {
+        rect m$k [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+    } else {
+        rect m$k [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
+    }
+}
+
+proc via {x y lo hi} {
+    for {set k $lo} {$k < $hi} {incr k} {
+        if {$k < 5} {
+            pad $k $x $y
+            pad [expr {$k + 1}] $x $y
+            square via$k $x $y 0.2
+        } else {
+            square m5 $x $y 1.0
+            square m6 $x $y 1.64
+            square via5 $x $y 0.62
+        }
+    }
+}
+
+# tap ring on the centre line x1 y1 x2 y2: 0.4 um diffusion, one row of contacts, Metal1
+proc ring {diff contact x1 y1 x2 y2} {
+    foreach {layer h} [list $diff 0.2 m1 0.13 $contact 0.08] {
+        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
+        rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
+    }
+}
+
+proc bbox {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return $b
+}
+
+proc pin {inst label} {
+    findlabel $inst/$label
+    return [lrange [box values] 0 1]
+}
+
+# a kit device with its lower left corner at x y; returns its right edge
+proc device {inst generator x y args} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::$generator $inst {*}$args guard 0 viagate 0
+    select cell $inst
+    move to ${x}um ${y}um
+    select clear
+    return [lindex [bbox $inst] 2]
+}
+
+proc nmos {inst x y sizes args} {
+    return [device $inst sg13_hv_nmos $x $y {*}$sizes nf 1 {*}$args]
+}
+
+proc pmos {inst x y sizes args} {
+    return [device $inst sg13_hv_pmos $x $y {*}$sizes nf 1 {*}$args]
+}
+
+# channel tracks: one horizontal Metal3 line per net, reached by Metal2 stubs
+set pitch 0.9
+proc track {net y} {
+    global tracks
+    set tracks($net) [list $y {}]
+}
+
+proc reach {net x} {
+    global tracks
+    lset tracks($net) 1 [concat [lindex $tracks($net) 1] $x]
+}
+
+# a Metal2 stub from a terminal to its net's track; a gate gets a Via1 on Metal1 drawn out
+# past its contact, since the contact's own Metal1 is too short to enclose the cut
+proc gate_via {x y direction} {
+    rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.45 * $direction}]
+    set y [expr {$y + 0.25 * $direction}]
+    square via1 $x $y 0.2
+    return $y
+}
+
+proc stub {inst label net} {
+    global tracks
+    lassign [pin $inst $label] x y
+    set ytrack [lindex $tracks($net) 0]
+    set direction [expr {$ytrack > $y ? 1 : -1}]
+    if {[string match G* $label]} {
+        set y [gate_via $x $y $direction]
+    }
+    vwire m2 $x [expr {$y - 0.05 * $direction}] $ytrack
+    via $x $ytrack 2 3
+    reach $net $x
+}
+
+# short devices: Metal1 for the minimum area of small contacts
+proc widen {inst} {
+    foreach label {D S} {
+        lassign [pin $inst $label] x y
+        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.45}]
+    }
+}
+
+# a capacitor's plates taken down to the tracks on Metal4: top plate at xtop, bottom at xbottom
+proc plates {inst top bottom xtop xbottom} {
+    global tracks
+    set y [lindex [bbox $inst] 1]
+    rect m6 [expr {$xtop - 0.82}] [expr {$y - 2.6}] [expr {$xtop + 0.82}] [expr {$y + 3.0}]
+    via $xtop [expr {$y - 1.8}] 4 6
+    vwire m4 $xtop [expr {$y - 1.8}] [lindex $tracks($top) 0]
+    via $xtop [lindex $tracks($top) 0] 3 4
+    reach $top $xtop
+    rect m5 [expr {$xbottom - 0.5}] [expr {$y - 1.5}] [expr {$xbottom + 0.5}] [expr {$y + 0.3}]
+    via $xbottom [expr {$y - 1.0}] 4 5
+    vwire m4 $xbottom [expr {$y - 1.0}] [lindex $tracks($bottom) 0]
+    via $xbottom [lindex $tracks($bottom) 0] 3 4
+    reach $bottom $xbottom
+}
+
+proc extent {insts} {
+    lassign [bbox [lindex $insts 0]] x1 y1 x2 y2
+    foreach inst $insts {
+        lassign [bbox $inst] a b c d
+        set x1 [expr {min($x1, $a)}]
+        set y1 [expr {min($y1, $b)}]
+        set x2 [expr {max($x2, $c)}]
+        set y2 [expr {max($y2, $d)}]
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+proc grow {box by} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
+}
+
+proc label_on {layer x y text} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $text c $layer
+}
+
+cellname create core
+load core
+box 0 0 0 0
+
+# memory row: PMOS island, then the S1 pair about its axis, then the NMOS; switches and
+# clamps have their gate contact below only, so their drain and source lines leave upwards
+set gap 1.0
+set x 0
+foreach {inst key} {ma ma m2 m2 m1 m1} {
+    set x [expr {[pmos $inst $x 0 $size($key)] + $gap}]
+}
+foreach inst {s0p s2p s1p} {
+    set x [expr {[pmos $inst $x 0 $size($inst) topc 0] + $gap}]
+}
+set memory_pmos_right [lindex [bbox s1p] 2]
+
+# S1 mirrored about g: NMOS gate as far right of the axis as the PMOS gate is left of it
+lassign [pin s1p G] s1p_gx s1_gy
+set axis [expr {$memory_pmos_right + 2.0}]
+nmos s1n $axis 0 $size(s1n) topc 0
+lassign [pin s1n G] gx gy
+set b [bbox s1n]
+select cell s1n
+move to [expr {[lindex $b 0] + 2 * $axis - $s1p_gx - $gx}]um [expr {[lindex $b 1] + $s1_gy - $gy}]um
+select clear
+set x [expr {[lindex [bbox s1n] 2] + $gap}]
+foreach inst {s2n s0n} {
+    set x [expr {[nmos $inst $x 0 $size($inst) topc 0] + $gap}]
+}
+foreach inst {md ml} {
+    set x [expr {[nmos $inst $x 0 $size($inst)] + $gap}]
+}
+set memory_right [expr {$x - $gap}]
+foreach inst {s2p s0p s1p s1n s0n s2n} {
+    widen $inst
+}
+
+# input row: PMOS island, the I_B0 mirror between dummies, booster, cascode, clamps
+set input_left [expr {$memory_right + 8}]
+set x $input_left
+foreach {inst key} {mdp mdp mlb mlb} {
+    set x [expr {[pmos $inst $x 0 $size($key)] + $gap}]
+}
+set x [expr {$x + 4.0}]
+foreach {inst key} {dummy1 mb0 mb0a mb0 mdn mdn mb0b mb0 dummy2 mb0} {
+    set x [expr {[nmos $inst $x 0 $size($key)] + $gap}]
+}
+foreach inst {mbst mc} {
+    set x [expr {[nmos $inst $x 0 $size($inst)] + $gap}]
+}
+foreach inst {mcl mcb} {
+    set x [expr {[nmos $inst $x 0 $size($inst) topc 0] + $gap}]
+    widen $inst
+}
+
+# wells and guard rings: an n-tap ring in each PMOS island, a p-tap ring round each group
+set nrings {}
+foreach island {{ma m2 m1 s0p s2p s1p} {mdp mlb}} {
+    set around [extent $island]
+    rect nwell {*}[grow $around 1.5]
+    ring hvnsd hvnsc {*}[grow $around 0.5]
+    lappend nrings [grow $around 0.5]
+}
+set prings {}
+foreach group {
+    {ma m2 m1 s0p s2p s1p s1n s2n s0n md ml}
+    {mdp mlb dummy1 mb0a mdn mb0b dummy2 mbst mc mcl mcb}
+} {
+    set around [grow [extent $group] 2.7]
+    ring hvpsd hvpsc {*}$around
+    lappend prings $around
+}
+set ring_top [expr {max([lindex $prings 0 3], [lindex $prings 1 3])}]
+set row_top [lindex [extent {s1p s2p s1n s2n}] 3]
+set ring_bottom [expr {min([lindex $prings 0 1], [lindex $prings 1 1])}]
+
+# top channel, nearest the devices first; g lies between the supplies, away from x
+set y [expr {$ring_top + 1.6}]
+foreach net {x vss g vdd d1 gc y vbp_track ibn_mem in bo ibn_in ibp_in} {
+    track $net $y
+    set y [expr {$y + $pitch}]
+}
+set channel_top [expr {$y - $pitch}]
+
+# bottom channel: switch and clamp gates only
+set branch [expr {$ring_bottom - 1.2}]
+set y [expr {$branch - 1.4}]
+foreach net {s0 s0_b s2 s2_b pwr_b} {
+    track $net $y
+    set y [expr {$y - $pitch}]
+}
+set bottom_edge [expr {$y - 0.6}]
+
+# memory and amplifier
+foreach {inst terminals} {
+    ma  {D gc G d1 S vdd}
+    m2  {D x G gc S d1}
+    m1  {D d1 G g S vdd}
+    s0p {D vbp_track G s0_b S g}
+    s2p {D y G s2_b S x}
+    s1p {S g}
+    s1n {D g}
+    s2n {D x G s2 S y}
+    s0n {D g G s0 S vbp_track}
+    md  {D ibn_mem G ibn_mem S vss}
+    ml  {D gc G ibn_mem S vss}
+} {
+    foreach {label net} $terminals {
+        stub $inst $label $net
+    }
+}
+
+# S1 reaches x through S2's stubs, so no x line runs beside its g line
+foreach {inst label neighbour side} {s1p D s2p S s1n S s2n D} {
+    lassign [pin $inst $label] x1 y1
+    lassign [pin $neighbour $side] x2 y2
+    set y [expr {$row_top + 0.6}]
+    vwire m2 $x1 [expr {$y1 - 0.05}] $y
+    via $x1 $y 2 3
+    via $x2 $y 2 3
+    hwire m3 $y $x1 $x2
+}
+
+# S1 gates: one s1/s1_b pair on Metal4 up the axis, equal branches to each gate
+set half 0.45
+foreach {inst side} {s1p -1 s1n 1} {
+    lassign [pin $inst G] gx gy
+    set gy [gate_via $gx $gy -1]
+    vwire m2 $gx $gy $branch
+    via $gx $branch 2 3
+    set xpair [expr {$axis + $side * $half}]
+    hwire m3 $branch $gx $xpair
+    via $xpair $branch 3 4
+    vwire m4 $xpair $branch $bottom_edge
+}
+label_on m4 [expr {$axis - $half}] $bottom_edge s1_b
+label_on m4 [expr {$axis + $half}] $bottom_edge s1
+
+# input stage; the dummies are tied to vss whole, so LVS drops them
+foreach {inst terminals} {
+    mdp    {D ibp_in G ibp_in S vdd}
+    mlb    {D bo G ibp_in S vdd}
+    dummy1 {D vss G vss S vss}
+    mb0a   {D in G ibn_in S vss}
+    mdn    {D ibn_in G ibn_in S vss}
+    mb0b   {D in G ibn_in S vss}
+    dummy2 {D vss G vss S vss}
+    mbst   {D bo G in S vss}
+    mc     {D x G bo S in}
+    mcl    {D in G pwr_b S vss}
+    mcb    {D bo G pwr_b S vss}
+} {
+    foreach {label net} $terminals {
+        stub $inst $label $net
+    }
+}
+
+# ring ties, on a ring's left side, clear of the device lines
+foreach {rings net} [list $nrings vdd $prings vss] {
+    foreach around $rings {
+        lassign $around rx - - ry
+        set ry [expr {$ry - 1.0}]
+        rect m1 [expr {$rx - 0.13}] [expr {$ry - 0.3}] [expr {$rx + 0.13}] [expr {$ry + 0.3}]
+        square via1 $rx $ry 0.2
+        vwire m2 $rx [expr {$ry - 0.2}] [lindex $tracks($net) 0]
+        via $rx [lindex $tracks($net) 0] 2 3
+        reach $net $rx
+    }
+}
+
+# capacitors above the channel: top plates on TopMetal1, bottom plates on Metal5
+set cap_bottom [expr {$channel_top + 4.0}]
+set x 0
+foreach {inst top bottom} {ch g vdd cc gc vss cb bo vss cf ibn_in vss} {
+    lassign $size($inst) - w - l
+    # Magic's generator stops a cmim at 30 um, though the deck allows 5625 um2 (MIM.g), so lift its limit
+    box ${x}um ${cap_bottom}um ${x}um ${cap_bottom}um
+    magic::gencell sg13g2::cap_cmim $inst w $w l $l wmax $w lmax $l
+    select cell $inst
+    move to ${x}um ${cap_bottom}um
+    select clear
+    lassign [bbox $inst] x1 - x2
+    plates $inst $top $bottom [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
+    set x [expr {$x2 + 3.0}]
+}
+
+# tracks span their stubs; every port and probed net labelled on its track
+foreach net [array names tracks] {
+    lassign $tracks($net) y xs
+    set xs [lsort -real $xs]
+    hwire m3 $y [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
+    label_on m3 [expr {[lindex $xs 0] - 0.4}] $y $net
+}
+
+select top cell
+file mkdir [file dirname $gds]
+gds write $gds
+puts "wrote $gds"
+quit -noprompt
