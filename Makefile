@@ -7,19 +7,33 @@ export TMPDIR ?= /tmp
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/kirdarkcancel.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 CELLS := bias rgc_in mem mem_amp tg_sample tg opamp lshift nonoverlap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
 
-.PHONY: all netlist synth check test signoff sim plots clean
+.PHONY: all netlist layout layout-picture synth check test signoff extracted sim plots clean
 
 # main job: build, one frame at typical, the frame plot
 all: netlist
 	signoff sim $(CONFIG) frame --corner tt | tee build/frame_tt.log
 	tclsh scripts/plot_frame.tcl build/signoff/kirdarkcancel.sim.frame/spec/frame/tt/frame.dat build/frame_tt.png
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) layout
+
+# the drawn core, which the configurations simulate extracted
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
+	@grep -q '^wrote build/layout/core.gds' build/layout/core.log || { tail -20 build/layout/core.log; echo "magic wrote no core layout"; rm -f $@; exit 1; }
+
+# doc/core_layout.png, committed
+layout-picture: build/layout/core.gds
+	klayout -zz -r doc/core_layout.py
 
 # xschem needs a writable ~/.xschem; undo in memory keeps parallel runs apart
 build/netlist/%.spice: xschem/%.sch
@@ -44,8 +58,23 @@ check: netlist
 # the README's test command
 test: check signoff
 
+# every configuration, whole; a failing one does not stop the others
 signoff: netlist
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+# pedestal and settling on the schematic core, beside the extracted figures
+# of the last signoff run, into doc/extracted.rst
+RUN ?= signoff run of revision $(REVISION) on $(TODAY)
+extracted: netlist
+	signoff sim $(CONFIG) pedestal settle --schematic --out build/schematic
+	tclsh scripts/extracted_table.tcl --schematic build/schematic/spec/values.csv \
+		--extracted build/signoff/kirdarkcancel/spec/values.csv --report build/signoff/core/report.json \
+		--run "$(RUN)" --out doc/extracted.rst
 
 # one bench at one corner while designing: make sim BENCH=pedestal CORNER=tt
 BENCH ?= frame
@@ -55,3 +84,42 @@ sim: netlist
 
 clean:
 	rm -rf build spec
+
+# Records outside CI. JOBS is the cores that signoff sim may use; the final
+# runs may take every core (make mismatch JOBS=8).
+.PHONY: mismatch crossings
+JOBS ?= 3
+REVISION = $$(git describe --always --dirty)
+TODAY = $$(date -u +%Y-%m-%d)
+
+# pedestal over 100 mismatch samples at each corner, into doc/mismatch.rst
+MISMATCH_SAMPLES ?= 100
+MISMATCH_CORNERS := tt slow fast
+mismatch: netlist
+	rm -rf build/mismatch
+	@status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+		signoff sim $(CONFIG) pedestal --corner $$corner --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/$$corner || status=1; \
+	done; \
+	tclsh scripts/mismatch_table.tcl --samples $(MISMATCH_SAMPLES) --aim 100 --date "$(TODAY)" --revision "$(REVISION)" \
+		--command "signoff sim $(CONFIG) pedestal --corner C --samples $(MISMATCH_SAMPLES) -j $(JOBS) --out build/mismatch/C, for C in $(MISMATCH_CORNERS)" \
+		--out doc/mismatch.rst $(foreach corner,$(MISMATCH_CORNERS),$(corner)=build/mismatch/$(corner)) || status=1; \
+	exit $$status
+
+# each block's shortest bench once at every corner crossing, the pedestal
+# with 5 samples, into doc/crossings.rst
+CROSSINGS := ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf fs
+CROSSING_BENCHES := startup stab_in inmove stab_mem stab_sample stab_tia settle phases
+crossings: netlist
+	signoff validate crossings/crossings.toml
+	rm -rf build/crossings
+	@status=0; \
+	for crossing in $(CROSSINGS); do \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$crossing -j $(JOBS) --out build/crossings/$$crossing/blocks || status=1; \
+		signoff sim crossings/crossings.toml pedestal --corner $$crossing --samples 5 -j $(JOBS) --out build/crossings/$$crossing/pedestal || status=1; \
+	done; \
+	tclsh scripts/crossings_table.tcl --config crossings/crossings.toml --runs build/crossings \
+		--benches "$(CROSSING_BENCHES) pedestal" --crossings "$(CROSSINGS)" --date "$(TODAY)" --revision "$(REVISION)" \
+		--command "signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner X -j $(JOBS) --out build/crossings/X/blocks, and pedestal --samples 5 into build/crossings/X/pedestal, for X in $(CROSSINGS)" \
+		--out doc/crossings.rst || status=1; \
+	exit $$status

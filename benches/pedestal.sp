@@ -5,8 +5,9 @@ pedestal: 10 uA dark sampled, 10 us hold, read at zero signal, then a 10 uA step
 .include spice/phases.spice
 .include benches/drive.spice
 
-* supplies rise from zero, so the run starts from a defined power-up
-vvdd vdd 0 pwl(0 0 0.2u {vdd})
+* supplies rise from zero, so the run starts from a defined power-up. A 0.2 us
+* ramp stopped one ff mismatch sample at -20 C with a runaway Newton step on in.
+vvdd vdd 0 pwl(0 0 0.5u {vdd})
 vvddd vddd 0 pwl(0 0 0.2u {vddd})
 
 * WAKE at 1 us, SAMPLE 6 to 8 us, HOLD and READ to 22 us

@@ -59,3 +59,67 @@ to take up the new current through Cf, and MC's drain-source voltage falls to 64
 (``settle``, ``mc_vds_hold_edge_v``). MC leaves saturation for a moment and ``in`` moves, but
 the output still settles in 0.73 us against the 2 us row. We keep the figure printed and have
 not changed the circuit for it.
+
+Bias noise at the output
+------------------------
+
+The noise stretch row read 22.5 nA at typical and 29.7 nA at fast. The noise bench now writes
+its largest contributors to ``noise_contributors.txt`` in its run folder, each device with its
+share of the output noise power. At typical the beta-multiplier core came first (``mn1``
+0.54 mV, ``mp2`` 0.53 mV, ``mp1`` 0.50 mV, ``r1`` 0.42 mV of 1.11 mV rms at ``out``), then
+``vref``'s sink ``mo6`` (0.25 mV). Its current noise reached the output three ways, unfiltered:
+as I_B0 through the mirror of ``rgc_in``, as ``vref`` through its 60 kOhm level shift, and
+through the op-amp's bias. We added three cap_cmim filters:
+
+- 5 pF on the I_B0 gate line in ``rgc_in`` (corner near 2 MHz with the 1/gm of ``mdn``),
+- 1.5 pF from ``vref`` to ``vdd`` in ``bias``,
+- 2 pF on the op-amp's bias diode.
+
+With the op-amp of the next note, ``noise`` reads 9.4 nA at typical and 12.5 nA at fast
+(schematic, ``signoff sim`` on each corner). The bias core still gives about 88% of what is
+left, mostly through I_B0.
+
+``vref`` cannot take much more capacitance. It sits near ``vdd`` in SLEEP and the 5 uA sink
+slews it down at the enable edge, so 3 pF pushed ``wake`` at slow from 2.6 us to 4.0 us, and
+3.75 pF to 4.9 us. A 6 pF ``vref`` capacitor also raised the noise at fast from 12.5 nA to
+14.0 nA, which we have not explained. A 20 pF I_B0 filter gave 8.8 nA at fast, but its area is
+four times the hold capacitor's for a row that is already met.
+
+A larger Cf did not lower the noise
+-----------------------------------
+
+Cf went from 2 pF to 4 pF to narrow the read bandwidth to about 0.8 MHz at typical. The noise
+rose by about 2% at every corner (9.60 to 9.82 nA at typical before the bias filters were
+complete). The output spectrum rises between 200 kHz and 1 MHz, below the old and the new
+read bandwidth, so the bandwidth was not what set the noise. We kept 4 pF because settling
+still takes only 1.26 us at slow and the phase margin is 74 degrees or more.
+
+Op-amp offset over ten seeds
+----------------------------
+
+A 48/4 um input pair gave 0.69 mV of offset sigma over 30 samples at fast, but 0.83 mV over
+the ten fixed seeds of the ``opamp_offset`` row. The pair is now 56/5 um with 6/6 um loads:
+0.58 mV over 30 samples at fast and 0.68 mV over the row's ten. The fourfold pair pulled the
+mirror pole down to about 12 MHz. A 20.8 kOhm nulling resistor puts a left-half-plane zero near
+3 MHz, and the loop keeps 74 degrees or more at every corner and at the three crossings run.
+
+Core layout against the kit's rules
+-----------------------------------
+
+The first drawn core failed DRC and LVS in these ways:
+
+- The generators' per-device guard rings with a single gate contact came too close to the gate
+  end (pSD.i, pSD.j). The devices now have no ring of their own, and the script draws 0.4 um
+  tap rings round each well and each group. A 0.3 um ring broke the thick-oxide width (TGO.f).
+- S1's contacts left Metal1 and Metal2 under their minimum area (M1.d, M2.d), and a Via1 placed
+  on a gate contact's 0.21 um Metal1 lacked enclosure (V1.c). The script now draws Metal1 out
+  from every contact and places the via 0.45 um away from the gate.
+- Square 0.4 um pads on 0.3 um lines left Metal3 notches (M3.b). Each pad is now as wide as
+  its wire, with even metals vertical and odd ones horizontal.
+- A tie via of a tap ring landed on a drain line and shorted ``vdd`` to ``ibp_in`` in LVS. The
+  ring ties now sit on each ring's left side.
+- S1's ``x`` and ``g`` lines first ran side by side and coupled 8.5 fF from ``x`` to ``g``,
+  which moves the held current as ``x`` steps. S1 now reaches ``x`` through S2's lines, and the
+  extracted coupling is 1.9 fF (about 2 nA of nominal pedestal).
+- Magic's cap_cmim generator stops at 30 um on a side, while the deck allows 5625 um2 (MIM.g).
+  The script raises that limit for the 36.5 um and 58 um capacitors.

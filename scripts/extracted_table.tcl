@@ -1,0 +1,110 @@
+# Pedestal and read settling, schematic beside extracted core, written as doc/extracted.rst
+package require json
+source [file join [file dirname [info script]] sim_records.tcl]
+
+namespace eval extracted {
+    variable corners {tt slow fast}
+    variable rows {pedestal read_settling}
+}
+
+# Every value of the rows above at the three corners, with the netlist each ran on
+proc extracted::values {file netlist} {
+    variable corners
+    variable rows
+    set lines [split [string trim [records::read_text $file]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$file: unexpected header \"[lindex $lines 0]\""
+    }
+    set values [dict create]
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$file:$line_number: [llength $fields] fields, the header has 5"
+        }
+        lassign $fields row where value unit ran_on
+        if {$row ni $rows} {
+            continue
+        }
+        if {![regexp {^(\w+)( sample \d+)?$} $where -> corner]} {
+            error "$file:$line_number: cannot read a corner from \"$where\""
+        }
+        if {$corner ni $corners} {
+            continue
+        }
+        if {$ran_on ne $netlist} {
+            error "$file:$line_number: $row at $where ran on the $ran_on, expected the $netlist"
+        }
+        dict lappend values [list $row $corner] [records::number $value "$file:$line_number"]
+    }
+    foreach row $rows {
+        foreach corner $corners {
+            if {![dict exists $values [list $row $corner]]} {
+                error "$file: no $row at $corner"
+            }
+        }
+    }
+    return $values
+}
+
+# Largest value and how many there were
+proc extracted::worst {values row corner} {
+    set list [dict get $values [list $row $corner]]
+    set worst [lindex $list 0]
+    foreach value $list {
+        if {$value > $worst} {
+            set worst $value
+        }
+    }
+    return [list $worst [llength $list]]
+}
+
+proc extracted::figure {report name} {
+    set figures [dict get [json::json2dict [records::read_text $report]] figures]
+    if {![dict exists $figures $name]} {
+        error "$report: no figure $name"
+    }
+    return [records::number [dict get $figures $name] "$report: $name"]
+}
+
+proc extracted::table {schematic layout area wiring run} {
+    variable corners
+    set lines {}
+    foreach corner $corners {
+        lassign [worst $schematic pedestal $corner] schematic_pedestal schematic_count
+        lassign [worst $layout pedestal $corner] layout_pedestal layout_count
+        lassign [worst $schematic read_settling $corner] schematic_settle
+        lassign [worst $layout read_settling $corner] layout_settle
+        if {$schematic_count != $layout_count} {
+            error "$schematic_count schematic and $layout_count extracted pedestal samples at $corner"
+        }
+        lappend lines [list $corner $schematic_count \
+            [format %.1f $schematic_pedestal] [format %.1f $layout_pedestal] \
+            [format %.3f $schematic_settle] [format %.3f $layout_settle]]
+    }
+    set text "Schematic against extracted core\n================================\n\n"
+    append text "The pedestal is the worst of its mismatch samples at each corner, and read settling is\n"
+    append text "one run. The extracted figures simulate the drawn core from Magic's extraction with the\n"
+    append text "other blocks as schematics. Written by scripts/extracted_table.tcl from the $run.\n\n"
+    append text [records::list_table \
+        {Corner Samples {Pedestal, schematic (nA)} {Pedestal, extracted (nA)} {Settling, schematic (us)} {Settling, extracted (us)}} \
+        $lines]
+    append text "\n\nThe drawn core covers [format %.0f $area] um2 and its wiring adds [format %.0f $wiring] fF, from the sign-off\n"
+    append text "report of the core's own configuration in the same run.\n"
+    return $text
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign [records::options $argv {schematic extracted report run out}] options rest
+    if {[llength $rest] > 0} {
+        puts stderr "unexpected arguments: $rest"
+        exit 2
+    }
+    set schematic [extracted::values [dict get $options schematic] schematic]
+    set layout [extracted::values [dict get $options extracted] layout]
+    set area [extracted::figure [dict get $options report] core.area_um2]
+    set wiring [extracted::figure [dict get $options report] core.wiring_fF]
+    records::write_file [dict get $options out] \
+        [extracted::table $schematic $layout $area $wiring [dict get $options run]]
+}

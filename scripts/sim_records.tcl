@@ -1,0 +1,227 @@
+# Reading the run folders that signoff sim leaves, for the recorded tables
+
+namespace eval records {
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable table_header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
+}
+
+proc records::read_text {file} {
+    if {![file isfile $file]} {
+        error "no such file: $file"
+    }
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc records::number {text where} {
+    variable number_pattern
+    if {![regexp $number_pattern $text]} {
+        error "$where: \"$text\" is not a number"
+    }
+    set value [scan $text %g]
+    if {!($value > -Inf && $value < Inf)} {
+        error "$where: non-finite value \"$text\""
+    }
+    return $value
+}
+
+# Figures that a run's post script printed, in order, as a dict. A run
+# whose post never ran or stopped with a message gave no figures: "".
+proc records::figures {folder} {
+    set file [file join $folder post.log]
+    if {![file isfile $file]} {
+        return ""
+    }
+    set figures [dict create]
+    set line_number 0
+    foreach line [split [read_text $file] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {![regexp {^(\w+) = (.*)$} $line -> name value]} {
+            return ""
+        }
+        dict set figures $name [number [string trim $value] "$file:$line_number"]
+    }
+    return $figures
+}
+
+# signoff's spec/table.md as a dict from each row's words to its columns
+proc records::table {file} {
+    variable table_header
+    set lines [split [string trim [read_text $file]] \n]
+    if {[string trim [lindex $lines 0]] ne $table_header} {
+        error "$file: first line is not the row table's header"
+    }
+    set rows [dict create]
+    set line_number 2
+    foreach line [lrange $lines 2 end] {
+        incr line_number
+        set line [string trim $line]
+        if {![regexp {^\|(.*)\|$} $line -> inner]} {
+            error "$file:$line_number: not a table line"
+        }
+        set cells [lmap cell [split $inner |] {string trim $cell}]
+        if {[llength $cells] != 8} {
+            error "$file:$line_number: [llength $cells] columns, the header has 8"
+        }
+        lassign $cells about limit worst unit where least greatest status
+        dict set rows $about [dict create limit $limit worst $worst unit $unit where $where status $status]
+    }
+    return $rows
+}
+
+# Process, supplies, temperature and passives from a run's deck
+proc records::conditions {run_sp} {
+    set text [read_text $run_sp]
+    if {![regexp -line {^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C(.*)$} $text -> process vdd temp rest]} {
+        error "$run_sp: no \"* run at\" line"
+    }
+    set passives typical
+    if {[regexp {^, res (\w+), cap (\w+), hbt (\w+)$} [string trim $rest] -> res cap hbt]} {
+        set passives [expr {$res eq $cap && $cap eq $hbt ? $res : "res $res, cap $cap, hbt $hbt"}]
+    } elseif {[string trim $rest] ne ""} {
+        error "$run_sp: unexpected \"$rest\" on the \"* run at\" line"
+    }
+    if {![regexp -line {^\.param vddd=([0-9.]+)\s*$} $text -> vddd]} {
+        error "$run_sp: no vddd parameter"
+    }
+    return [dict create process $process vdd $vdd temp $temp passives $passives vddd $vddd]
+}
+
+# [[spec]] rows of a configuration and what it includes: name, figure, about
+proc records::spec_rows {config} {
+    set rows {}
+    set in_spec 0
+    set line_number 0
+    foreach line [split [read_text $config] \n] {
+        incr line_number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[?[\w.]+\]\]?$} $line]} {
+            if {$in_spec} {
+                lappend rows $current
+            }
+            set in_spec [expr {$line eq {[[spec]]}}]
+            set current [dict create]
+            continue
+        }
+        if {[regexp {^include\s*=\s*(.*)$} $line -> value]} {
+            foreach path [regexp -all -inline {"[^"]*"} $value] {
+                lappend rows {*}[spec_rows [string trim $path \"]]
+            }
+            continue
+        }
+        if {$in_spec && [regexp {^(name|figure|about)\s*=\s*"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $line -> key value]} {
+            dict set current $key [subst -nocommands -novariables $value]
+        }
+    }
+    if {$in_spec} {
+        lappend rows $current
+    }
+    foreach row $rows {
+        foreach key {name figure} {
+            if {![dict exists $row $key]} {
+                error "$config: a \[\[spec\]\] row has no $key"
+            }
+        }
+    }
+    return $rows
+}
+
+# signoff's verdict without the netlist words, which the documents give once
+proc records::short_status {status} {
+    regsub { on the .*$} $status {} status
+    return $status
+}
+
+# Cells that signoff prepared for an output folder: {extracted schematic}
+proc records::netlists {output} {
+    set files [glob -nocomplain -directory [file join $output netlists] -type f *.spice]
+    if {[llength $files] == 0} {
+        error "no netlists in [file join $output netlists]"
+    }
+    set extracted {}
+    set schematic {}
+    foreach file [lsort $files] {
+        set name [file tail $file]
+        if {[regsub {\.schematic\.spice$} $name {} cell]} {
+            lappend schematic $cell
+        } else {
+            lappend extracted [file rootname $name]
+        }
+    }
+    return [list $extracted $schematic]
+}
+
+# A sentence on where the netlists came from, over several output folders
+proc records::netlist_sentence {outputs} {
+    set extracted {}
+    foreach output $outputs {
+        lassign [netlists $output] cells
+        foreach cell $cells {
+            if {$cell ni $extracted} {
+                lappend extracted $cell
+            }
+        }
+    }
+    if {[llength $extracted] == 0} {
+        return "Every cell is simulated from its schematic."
+    }
+    set names [join [lsort $extracted] ", "]
+    return "The runs take $names from the extraction of [expr {[llength $extracted] == 1 ? "its" : "their"}] layout, and every other cell from its schematic."
+}
+
+# Arguments as --name value pairs, each one required once
+proc records::options {arguments names} {
+    set options [dict create]
+    set rest {}
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments word]
+        if {[string match --* $word]} {
+            set name [string range $word 2 end]
+            if {$name ni $names} {
+                error "unknown option $word"
+            }
+            if {[llength $arguments] == 0} {
+                error "$word needs a value"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $name $value
+        } else {
+            lappend rest $word
+        }
+    }
+    foreach name $names {
+        if {![dict exists $options $name]} {
+            error "--$name is missing"
+        }
+    }
+    return [list $options $rest]
+}
+
+# reStructuredText list-table
+proc records::list_table {header rows} {
+    set lines [list ".. list-table::" "   :header-rows: 1" ""]
+    foreach row [linsert $rows 0 $header] {
+        set first 1
+        foreach cell $row {
+            lappend lines [string trimright "   [expr {$first ? "*" : " "}] - $cell"]
+            set first 0
+        }
+    }
+    return [join $lines \n]
+}
+
+proc records::write_file {file text} {
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}

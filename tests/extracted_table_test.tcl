@@ -1,0 +1,110 @@
+# Checks of scripts/extracted_table.tcl on made-up values
+
+set here [file dirname [file normalize [info script]]]
+cd [file dirname $here]
+source [file join $here harness.tcl]
+source scripts/extracted_table.tcl
+scratch_folder extracted_table_test
+
+# values.csv as signoff writes it: pedestal samples at each corner, one settling run
+proc values_file {name netlist pedestals settles} {
+    set text "row,where,value,unit,netlist\n"
+    foreach corner {tt slow fast} {
+        set sample 0
+        if {![dict exists $pedestals $corner]} {
+            continue
+        }
+        foreach value [dict get $pedestals $corner] {
+            incr sample
+            append text "pedestal,$corner sample $sample,$value,nA,$netlist\n"
+        }
+        append text "read_settling,$corner,[dict get $settles $corner],us,$netlist\n"
+        append text "wake,$corner,2.5,us,$netlist\n"
+    }
+    set file [file join $::scratch $name]
+    write $file $text
+    return $file
+}
+
+set schematic_pedestals {tt {30.0 12.0 45.5} slow {8.0 20.0 3.0} fast {60.0 1.0 2.0}}
+set layout_pedestals {tt {31.0 12.0 44.0} slow {9.0 2.0 25.0} fast {1.0 2.0 70.5}}
+set settles {tt 1.038 slow 1.262 fast 0.84}
+
+set report [file join $scratch report.json]
+write $report {{"verdict": "PASS", "figures": {"core.area_um2": 15523.4, "core.wiring_fF": 219.04, "spec.read_settling": 1.26}}}
+
+proc table_lines {} {
+    set schematic [extracted::values [values_file schematic.csv schematic $::schematic_pedestals $::settles] schematic]
+    set layout [extracted::values [values_file layout.csv layout $::layout_pedestals [dict map {corner value} $::settles {expr {$value * 2}}]] layout]
+    set text [extracted::table $schematic $layout \
+        [extracted::figure $::report core.area_um2] [extracted::figure $::report core.wiring_fF] "test run"]
+    return [split $text \n]
+}
+
+proc row_of {lines corner} {
+    set index [lsearch -exact $lines "   * - $corner"]
+    if {$index < 0} {
+        error "no row for $corner"
+    }
+    return [lmap line [lrange $lines $index [expr {$index + 5}]] {regsub {^\s+[*]? *- } $line ""}]
+}
+
+# Worst sample at the start, in the middle and at the end of a corner's list
+case worst_in_any_place {
+    set lines [table_lines]
+    expect_equal tt [row_of $lines tt] {tt 3 45.5 44.0 1.038 2.076}
+    expect_equal slow [row_of $lines slow] {slow 3 20.0 25.0 1.262 2.524}
+    expect_equal fast [row_of $lines fast] {fast 3 60.0 70.5 0.840 1.680}
+}
+
+case area_and_wiring {
+    set text [join [table_lines] \n]
+    if {![regexp {covers 15523 um2 and its wiring adds 219 fF} $text]} {
+        error "area and wiring not in the text"
+    }
+}
+
+case schematic_run_on_layout {
+    set file [values_file wrong.csv layout $schematic_pedestals $settles]
+    if {![catch {extracted::values $file schematic} message] || ![regexp {ran on the layout} $message]} {
+        error "accepted a schematic table run on the layout"
+    }
+}
+
+case missing_corner {
+    set file [values_file short.csv layout [dict remove $layout_pedestals fast] $settles]
+    if {![catch {extracted::values $file layout}]} {
+        error "accepted a table with no fast pedestal"
+    }
+}
+
+case garbled_value {
+    set file [values_file garbled.csv layout [dict replace $layout_pedestals slow {9.0 high 3.0}] $settles]
+    if {![catch {extracted::values $file layout} message] || ![regexp {"high" is not a number} $message]} {
+        error "accepted a word as a value"
+    }
+}
+
+case missing_file {
+    if {![catch {extracted::values [file join $scratch none.csv] layout} message] || ![regexp {no such file} $message]} {
+        error "accepted a missing file"
+    }
+}
+
+case unequal_samples {
+    set schematic [extracted::values [values_file a.csv schematic $schematic_pedestals $settles] schematic]
+    set layout [extracted::values [values_file b.csv layout [dict replace $layout_pedestals tt {1.0 2.0}] $settles] layout]
+    if {![catch {extracted::table $schematic $layout 1 1 run} message] || ![regexp {3 schematic and 2 extracted} $message]} {
+        error "accepted unequal sample counts"
+    }
+}
+
+case report_without_area {
+    set bare [file join $scratch bare.json]
+    write $bare {{"figures": {"core.wiring_fF": 219.04}}}
+    if {![catch {extracted::figure $bare core.area_um2} message] || ![regexp {no figure core.area_um2} $message]} {
+        error "accepted a report without the area"
+    }
+}
+
+finish
