@@ -72,8 +72,8 @@ signoff: netlist
 RUN ?= signoff run of revision $(REVISION) on $(TODAY)
 extracted: netlist
 	signoff sim $(CONFIG) pedestal settle --schematic --out build/schematic
-	tclsh scripts/extracted_table.tcl --schematic build/schematic/spec/values.csv \
-		--extracted build/signoff/kirdarkcancel/spec/values.csv --report build/signoff/core/report.json \
+	tclsh scripts/extracted_table.tcl --schematic build/schematic \
+		--extracted build/signoff/kirdarkcancel --report build/signoff/core/report.json \
 		--run "$(RUN)" --out doc/extracted.rst
 
 # one bench at one corner while designing: make sim BENCH=pedestal CORNER=tt

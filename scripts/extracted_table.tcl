@@ -7,10 +7,39 @@ namespace eval extracted {
     variable rows {pedestal read_settling}
 }
 
-# Every value of the rows above at the three corners, with the netlist each ran on
-proc extracted::values {file netlist} {
+# What a run folder simulated for the core: signoff keeps each cell's netlist
+# under netlists/, the extraction as core.spice and a schematic as
+# core.schematic.spice. The values file names the whole run's netlist, which
+# reads schematic while any block stays schematic, so the core is judged here.
+proc extracted::core_netlist {folder} {
+    set extracted [file join $folder netlists core.spice]
+    set schematic [file join $folder netlists core.schematic.spice]
+    if {[file isfile $extracted] && [file isfile $schematic]} {
+        error "$folder holds both an extracted and a schematic core"
+    }
+    if {[file isfile $schematic]} {
+        return schematic
+    }
+    if {![file isfile $extracted]} {
+        error "$folder has no netlist of the core"
+    }
+    set first [lindex [split [records::read_text $extracted] \n] 0]
+    if {![string match "* core, extracted by *" $first]} {
+        error "$extracted: \"$first\" does not say it is an extraction"
+    }
+    return layout
+}
+
+# Every value of the rows above at the three corners, from a run folder whose
+# core is the netlist asked for
+proc extracted::values {folder netlist} {
     variable corners
     variable rows
+    set ran_on [core_netlist $folder]
+    if {$ran_on ne $netlist} {
+        error "$folder ran on the $ran_on core, expected the $netlist"
+    }
+    set file [file join $folder spec values.csv]
     set lines [split [string trim [records::read_text $file]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "$file: unexpected header \"[lindex $lines 0]\""
@@ -23,7 +52,7 @@ proc extracted::values {file netlist} {
         if {[llength $fields] != 5} {
             error "$file:$line_number: [llength $fields] fields, the header has 5"
         }
-        lassign $fields row where value unit ran_on
+        lassign $fields row where value
         if {$row ni $rows} {
             continue
         }
@@ -32,9 +61,6 @@ proc extracted::values {file netlist} {
         }
         if {$corner ni $corners} {
             continue
-        }
-        if {$ran_on ne $netlist} {
-            error "$file:$line_number: $row at $where ran on the $ran_on, expected the $netlist"
         }
         dict lappend values [list $row $corner] [records::number $value "$file:$line_number"]
     }

@@ -6,8 +6,9 @@ source [file join $here harness.tcl]
 source scripts/extracted_table.tcl
 scratch_folder extracted_table_test
 
-# values.csv as signoff writes it: pedestal samples at each corner, one settling run
-proc values_file {name netlist pedestals settles} {
+# A run folder as signoff leaves it: values.csv with pedestal samples at each
+# corner and one settling run, and the core's netlist under netlists/
+proc run_folder {name core pedestals settles} {
     set text "row,where,value,unit,netlist\n"
     foreach corner {tt slow fast} {
         set sample 0
@@ -16,14 +17,25 @@ proc values_file {name netlist pedestals settles} {
         }
         foreach value [dict get $pedestals $corner] {
             incr sample
-            append text "pedestal,$corner sample $sample,$value,nA,$netlist\n"
+            append text "pedestal,$corner sample $sample,$value,nA,schematic\n"
         }
-        append text "read_settling,$corner,[dict get $settles $corner],us,$netlist\n"
-        append text "wake,$corner,2.5,us,$netlist\n"
+        append text "read_settling,$corner,[dict get $settles $corner],us,schematic\n"
+        append text "wake,$corner,2.5,us,schematic\n"
     }
-    set file [file join $::scratch $name]
-    write $file $text
-    return $file
+    set folder [file join $::scratch $name]
+    write [file join $folder spec values.csv] $text
+    switch $core {
+        layout {
+            write [file join $folder netlists core.spice] "* core, extracted by Magic\n.subckt core vdd vss\n.ends\n"
+        }
+        schematic {
+            write [file join $folder netlists core.schematic.spice] ".subckt core vdd vss\n.ends\n"
+        }
+        unlabelled {
+            write [file join $folder netlists core.spice] ".subckt core vdd vss\n.ends\n"
+        }
+    }
+    return $folder
 }
 
 set schematic_pedestals {tt {30.0 12.0 45.5} slow {8.0 20.0 3.0} fast {60.0 1.0 2.0}}
@@ -34,8 +46,8 @@ set report [file join $scratch report.json]
 write $report {{"verdict": "PASS", "figures": {"core.area_um2": 15523.4, "core.wiring_fF": 219.04, "spec.read_settling": 1.26}}}
 
 proc table_lines {} {
-    set schematic [extracted::values [values_file schematic.csv schematic $::schematic_pedestals $::settles] schematic]
-    set layout [extracted::values [values_file layout.csv layout $::layout_pedestals [dict map {corner value} $::settles {expr {$value * 2}}]] layout]
+    set schematic [extracted::values [run_folder schematic schematic $::schematic_pedestals $::settles] schematic]
+    set layout [extracted::values [run_folder layout layout $::layout_pedestals [dict map {corner value} $::settles {expr {$value * 2}}]] layout]
     set text [extracted::table $schematic $layout \
         [extracted::figure $::report core.area_um2] [extracted::figure $::report core.wiring_fF] "test run"]
     return [split $text \n]
@@ -65,35 +77,58 @@ case area_and_wiring {
 }
 
 case schematic_run_on_layout {
-    set file [values_file wrong.csv layout $schematic_pedestals $settles]
-    if {![catch {extracted::values $file schematic} message] || ![regexp {ran on the layout} $message]} {
+    set folder [run_folder wrong layout $schematic_pedestals $settles]
+    if {![catch {extracted::values $folder schematic} message] || ![regexp {ran on the layout core} $message]} {
         error "accepted a schematic table run on the layout"
     }
 }
 
+case extracted_run_on_schematic {
+    set folder [run_folder wrong_way schematic $layout_pedestals $settles]
+    if {![catch {extracted::values $folder layout} message] || ![regexp {ran on the schematic core} $message]} {
+        error "accepted an extracted table run on the schematic"
+    }
+}
+
+case core_netlist_unlabelled {
+    set folder [run_folder unlabelled unlabelled $layout_pedestals $settles]
+    if {![catch {extracted::values $folder layout} message] || ![regexp {does not say it is an extraction} $message]} {
+        error "accepted a core netlist that names no extraction"
+    }
+}
+
+case core_netlist_missing {
+    set folder [run_folder no_core none $layout_pedestals $settles]
+    if {![catch {extracted::values $folder layout} message] || ![regexp {no netlist of the core} $message]} {
+        error "accepted a run with no core netlist"
+    }
+}
+
 case missing_corner {
-    set file [values_file short.csv layout [dict remove $layout_pedestals fast] $settles]
-    if {![catch {extracted::values $file layout}]} {
+    set folder [run_folder short layout [dict remove $layout_pedestals fast] $settles]
+    if {![catch {extracted::values $folder layout} message] || ![regexp {no pedestal at fast} $message]} {
         error "accepted a table with no fast pedestal"
     }
 }
 
 case garbled_value {
-    set file [values_file garbled.csv layout [dict replace $layout_pedestals slow {9.0 high 3.0}] $settles]
-    if {![catch {extracted::values $file layout} message] || ![regexp {"high" is not a number} $message]} {
+    set folder [run_folder garbled layout [dict replace $layout_pedestals slow {9.0 high 3.0}] $settles]
+    if {![catch {extracted::values $folder layout} message] || ![regexp {"high" is not a number} $message]} {
         error "accepted a word as a value"
     }
 }
 
 case missing_file {
-    if {![catch {extracted::values [file join $scratch none.csv] layout} message] || ![regexp {no such file} $message]} {
-        error "accepted a missing file"
+    set folder [run_folder no_values layout $layout_pedestals $settles]
+    file delete [file join $folder spec values.csv]
+    if {![catch {extracted::values $folder layout} message] || ![regexp {no such file} $message]} {
+        error "accepted a missing values file"
     }
 }
 
 case unequal_samples {
-    set schematic [extracted::values [values_file a.csv schematic $schematic_pedestals $settles] schematic]
-    set layout [extracted::values [values_file b.csv layout [dict replace $layout_pedestals tt {1.0 2.0}] $settles] layout]
+    set schematic [extracted::values [run_folder a schematic $schematic_pedestals $settles] schematic]
+    set layout [extracted::values [run_folder b layout [dict replace $layout_pedestals tt {1.0 2.0}] $settles] layout]
     if {![catch {extracted::table $schematic $layout 1 1 run} message] || ![regexp {3 schematic and 2 extracted} $message]} {
         error "accepted unequal sample counts"
     }
