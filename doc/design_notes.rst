@@ -123,3 +123,12 @@ The first drawn core failed DRC and LVS in these ways:
   extracted coupling is 1.9 fF (about 2 nA of nominal pedestal).
 - Magic's cap_cmim generator stops at 30 um on a side, while the deck allows 5625 um2 (MIM.g).
   The script raises that limit for the 36.5 um and 58 um capacitors.
+
+Pedestal sample stopped during power-up
+---------------------------------------
+
+At the crossing ff, 3.6 V, -20 C, mismatch sample 1 of ``pedestal`` stopped 28 ns into the
+0.2 us supply ramp with "timestep too small" on ``in``. It is the same runaway Newton step of
+the kit's PSP model as at the clock edges above, here at 18 V/us on every supply-fed node. The
+bench now ramps ``vdd`` in 0.5 us, still well before the enable edge at 1 us, and the sample
+runs. A limit on the time step (5 ns) also worked but costs more run time.

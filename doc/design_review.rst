@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit was drawn, and a second reading of the
-plan added one more case. Every finding below is a failing case worked by hand from the kit's
-models and Liberty files. The table gives the fix now in the design and the run that covers it.
-No limit of the specification was eased.
+plan added one more case. Rows 1 to 12 are failing cases worked by hand from the kit's models
+and Liberty files. Rows 13 to 17 come from a second round after the first channel was built,
+which ran its netlists outside the project and read the plan for the drawn core. The same
+round found two faults in the plan of the real-number model (a locked agreement row that a
+null model also meets, and a corner-free logic bench without block runs of its own). They
+belong to the model and the logic bench, which are not built yet. The table gives the fix now
+in the design and the run that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +62,8 @@ No limit of the specification was eased.
        which ``in`` droops and the booster rails.
      - high
      - The gap is 1 to 5 ns at every corner.
-     - The phase driver's corner runs (gaps of 1.8 to 1.9 ns at tt, slow and fast), made
-       outside the project and not kept as a bench yet; ``settle`` with the step on the HOLD
+     - ``phases`` at every corner, with its own rows on the least gap (at least 1 ns) and the
+       greatest (at most 5 ns), and ``make crossings``; ``settle`` with the step on the HOLD
        edge prints MC's drain-source room (``mc_vds_hold_edge_v``).
    * - 7
      - The clocked wake starts 1 to 1.5 cycles late and the memory gate must be pulled from
@@ -74,8 +78,9 @@ No limit of the specification was eased.
      - high
      - Each level shifter carries a ``vddd`` detector that forces the SLEEP state while
        ``vddd`` is absent, at under 2 nA from ``vdd`` at fast.
-     - The phase driver's power-sequence run (vdd ramped to 3.6 V with ``vddd`` at 0, then
-       ``vddd`` rising), made outside the project and not kept as a bench yet.
+     - ``phases`` raises ``vdd`` with ``vddd`` at 0 for 30 us, prints the switch states and
+       the ``vdd`` current, then raises ``vddd``; its ``phases_overlap`` row holds the time
+       with S1 and S2 both closed to zero.
    * - 9
      - A plain beta multiplier moves about 2(lambda_n + lambda_p) per volt, so the 100 us ramp
        start-up row needs supply rejection.
@@ -88,7 +93,8 @@ No limit of the specification was eased.
      - low
      - WAKE reads 0 to 20 uA like a plain transimpedance stage. Above that it clips and must
        recover within SAMPLE.
-     - Not run yet; listed in the pending list.
+     - ``overload`` at every corner: 30 uA through WAKE and SAMPLE, then a normal frame whose
+       pedestal has its own 200 nA row.
    * - 11
      - Fault reruns and 2-core CI were under-counted.
      - low
@@ -103,3 +109,49 @@ No limit of the specification was eased.
        end of SAMPLE only ``sample`` changes. Both come straight from flip-flops.
      - The sequencer testbench checks that only ``sample`` changes at the SAMPLE to HOLD edge;
        ``frame`` runs the synthesised sequencer through the phase driver.
+   * - 13
+     - The pedestal's spread is the op-amp's offset. Over 30 seeds at fast the signed pedestal
+       ran from -103 to +49 nA (sigma 33 nA) against a nominal -7 to -20 nA. The 12/3 um input
+       pair alone gave 1.65 mV of offset sigma.
+     - high
+     - A 56/5 um input pair and 6/6 um loads: 0.58 mV of offset sigma over 30 samples at
+       fast. The compensation was reworked with it (next row).
+     - ``offset`` with its own ``opamp_offset`` row (sigma of 10 samples at most 1.0 mV at every
+       corner); ``pedestal`` with 10 samples; ``make mismatch`` with 100 samples at each corner
+       (doc/mismatch.rst).
+   * - 14
+     - A fourfold input pair moves the mirror pole from about 25 to about 5 MHz against a
+       crossover near 2.2 MHz, about 54 degrees at fast; a larger Cf takes margin too.
+     - high
+     - A 20.8 kOhm nulling resistor puts a left-half-plane zero near 3 MHz, with a 4 pF Miller
+       capacitor and a 60 uA second stage.
+     - ``stab_tia`` at every corner and in ``make crossings`` (doc/crossings.rst).
+   * - 15
+     - The noise stretch row missed by two times (22.5 nA at typical, 29.7 nA at fast). The
+       beta-multiplier core gave about 0.5 mV rms per device of 1.11 mV at ``out``, through
+       I_B0 and ``vref``'s sink, unfiltered.
+     - medium
+     - cap_cmim filters on the I_B0 gate line (5 pF), on ``vref`` (1.5 pF) and on the op-amp's
+       bias (2 pF), each with its corner above 430 kHz so that ``wake`` holds; Cf of 4 pF for a
+       0.8 MHz read bandwidth.
+     - ``noise`` at every corner, which writes its largest contributors to its run folder;
+       ``wake`` at every corner.
+   * - 16
+     - The core's analog configuration could never pass. ``settle`` instantiates the bias, the
+       op-amp and the phase driver, and in kind analog a listed cell without a layout fails its
+       row while an unlisted one has no netlist.
+     - high
+     - signoff/core.toml lists ``core`` and its children only. Its deck,
+       benches/settle_core.sp, includes the other blocks' netlists itself. The layout fault
+       lives there, where LVS runs.
+     - ``signoff run signoff/core.toml`` in CI: DRC, LVS, settling on the extracted core at
+       every corner, and the S1 gate-via fault caught by LVS.
+   * - 17
+     - Unlisting the core's children breaks the core's schematic, benches/loops.spice and four
+       stability rows.
+     - high
+     - The children stay listed, schematic only, and ``core`` loses its wire loads so that LVS
+       can compare it. ``stab_tia`` instantiates ``core`` with the op-amp, Rf and Cf, so it
+       runs on the extraction.
+     - ``stab_tia`` on the extracted core at every corner; the other stability benches keep the
+       leaf schematics.

@@ -202,9 +202,7 @@ proc crossings::main {arguments} {
         }
         append text \n
     }
-    append text "Run\n---\n\n"
-    append text [records::list_table {Date Revision Command} [list [list [dict get $options date] [dict get $options revision] "``[dict get $options command]``"]]]
-    append text \n
+    append text [records::run_section $options]
     records::write_file [dict get $options out] $text
 
     if {[llength $failures] > 0} {

@@ -40,29 +40,19 @@ proc extracted::values {folder netlist} {
         error "$folder ran on the $ran_on core, expected the $netlist"
     }
     set file [file join $folder spec values.csv]
-    set lines [split [string trim [records::read_text $file]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$file: unexpected header \"[lindex $lines 0]\""
-    }
     set values [dict create]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$file:$line_number: [llength $fields] fields, the header has 5"
-        }
-        lassign $fields row where value
+    foreach entry [records::values_csv $file] {
+        lassign $entry row where value - - place
         if {$row ni $rows} {
             continue
         }
         if {![regexp {^(\w+)( sample \d+)?$} $where -> corner]} {
-            error "$file:$line_number: cannot read a corner from \"$where\""
+            error "$place: cannot read a corner from \"$where\""
         }
         if {$corner ni $corners} {
             continue
         }
-        dict lappend values [list $row $corner] [records::number $value "$file:$line_number"]
+        dict lappend values [list $row $corner] [records::number $value $place]
     }
     foreach row $rows {
         foreach corner $corners {

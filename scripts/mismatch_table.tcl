@@ -59,27 +59,16 @@ proc mismatch::corner {corner folder samples} {
 }
 
 proc mismatch::judged_values {folder corner} {
-    set file [file join $folder spec values.csv]
-    set lines [split [string trim [records::read_text $file]] \n]
-    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
-        error "$file: unexpected header \"[lindex $lines 0]\""
-    }
     set values [dict create]
-    set line_number 1
-    foreach line [lrange $lines 1 end] {
-        incr line_number
-        set fields [split $line ,]
-        if {[llength $fields] != 5} {
-            error "$file:$line_number: [llength $fields] fields, the header has 5"
-        }
-        lassign $fields row where value
+    foreach entry [records::values_csv [file join $folder spec values.csv]] {
+        lassign $entry row where value - - place
         if {$row ne "pedestal"} {
             continue
         }
         if {![regexp "^[string map {. \\.} $corner] sample (\\d+)\$" $where -> sample]} {
-            error "$file:$line_number: \"$where\" is not a sample of $corner"
+            error "$place: \"$where\" is not a sample of $corner"
         }
-        dict set values $sample [records::number $value "$file:$line_number"]
+        dict set values $sample [records::number $value $place]
     }
     return $values
 }
@@ -154,9 +143,7 @@ proc mismatch::document {results options} {
         append text "Runs that gave no figures: [join $failures {; }].\n\n"
     }
 
-    append text "Run\n---\n\n"
-    append text [records::list_table {Date Revision Command} [list [list [dict get $options date] [dict get $options revision] "``[dict get $options command]``"]]]
-    append text \n
+    append text [records::run_section $options]
     return $text
 }
 

@@ -75,6 +75,27 @@ proc records::table {file} {
     return $rows
 }
 
+# signoff's spec/values.csv, a list a line: row, where, value, unit,
+# netlist and the file:line for messages. Values stay text, so a caller
+# makes numbers only of the lines it keeps.
+proc records::values_csv {file} {
+    set lines [split [string trim [read_text $file]] \n]
+    if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
+        error "$file: unexpected header \"[lindex $lines 0]\""
+    }
+    set entries {}
+    set line_number 1
+    foreach line [lrange $lines 1 end] {
+        incr line_number
+        set fields [split $line ,]
+        if {[llength $fields] != 5} {
+            error "$file:$line_number: [llength $fields] fields, the header has 5"
+        }
+        lappend entries [list {*}$fields $file:$line_number]
+    }
+    return $entries
+}
+
 # Process, supplies, temperature and passives from a run's deck
 proc records::conditions {run_sp} {
     set text [read_text $run_sp]
@@ -217,6 +238,12 @@ proc records::list_table {header rows} {
         }
     }
     return [join $lines \n]
+}
+
+# Closing section of a recorded table: date, revision and command
+proc records::run_section {options} {
+    set run [list [dict get $options date] [dict get $options revision] "``[dict get $options command]``"]
+    return "Run\n---\n\n[list_table {Date Revision Command} [list $run]]\n"
 }
 
 proc records::write_file {file text} {

@@ -2,38 +2,9 @@
 
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
-
-# Case bookkeeping
-set passed 0
-set failed 0
-
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "MISS $name: [string map {\n " / "} $reason]"
-        incr ::failed
-    } else {
-        puts "pass $name"
-        incr ::passed
-    }
-}
-
-proc expect_equal {what got want} {
-    if {$got ne $want} {
-        error "$what is \"$got\", expected \"$want\""
-    }
-}
-
-set scratch_file [file tempfile scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] crossings_table_test]]
-close $scratch_file
-file delete $scratch
-file mkdir $scratch
-
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $here harness.tcl]
+source [file join $here table_harness.tcl]
+scratch_folder crossings_table_test
 
 set table_header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 set conditions {
@@ -91,53 +62,10 @@ proc good_runs {name} {
 proc run_table {root args} {
     set out [file join $::scratch crossings.rst]
     file delete $out
-    set status 0
-    if {[catch {exec tclsh scripts/crossings_table.tcl --config tests/cases/crossings_rows.toml --runs $root \
-            --benches "alpha beta" --crossings "hot mixed" --date 2026-12-23 --revision abc1234 \
-            --command "make crossings" --out $out {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "cannot run crossings_table.tcl: $output"
-        }
-        set status [lindex $code 2]
-    }
+    lassign [run_tclsh scripts/crossings_table.tcl --config tests/cases/crossings_rows.toml --runs $root \
+        --benches "alpha beta" --crossings "hot mixed" --date 2026-12-23 --revision abc1234 \
+        --command "make crossings" --out $out {*}$args] status output
     return [list $status $output $out]
-}
-
-# list-tables of an rst file, each a list of rows
-proc rst_tables {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set tables {}
-    set table {}
-    set row {}
-    foreach line $lines {
-        if {[string match ".. list-table::" $line]} {
-            if {[llength $row] > 0} {
-                lappend table $row
-            }
-            if {[llength $table] > 0} {
-                lappend tables $table
-            }
-            set table {}
-            set row {}
-        } elseif {[regexp {^   \* -\s?(.*)$} $line -> cell]} {
-            if {[llength $row] > 0} {
-                lappend table $row
-            }
-            set row [list $cell]
-        } elseif {[regexp {^     -\s?(.*)$} $line -> cell]} {
-            lappend row $cell
-        }
-    }
-    if {[llength $row] > 0} {
-        lappend table $row
-    }
-    if {[llength $table] > 0} {
-        lappend tables $table
-    }
-    return $tables
 }
 
 proc figure_rows {file} {
@@ -148,19 +76,6 @@ proc figure_rows {file} {
         dict set rows [string trim [lindex $row 0] `] [lrange $row 1 end]
     }
     return $rows
-}
-
-proc expect_failure {result pattern} {
-    lassign $result status output out
-    if {$status != 2} {
-        error "exited with $status, not 2: $output"
-    }
-    if {![regexp -nocase -- $pattern $output]} {
-        error "failed, but not for /$pattern/: $output"
-    }
-    if {[file exists $out]} {
-        error "wrote $out all the same"
-    }
 }
 
 # Ranges over samples come out lowest first whatever the sample order
@@ -185,10 +100,7 @@ case crossing_conditions {
 
 case netlists_named {
     lassign [run_table [file join $scratch good]] status output out
-    set channel [open $out r]
-    set text [read $channel]
-    close $channel
-    if {![string match "*The runs take core from the extraction of its layout, and every other cell from its schematic.*" $text]} {
+    if {![string match "*The runs take core from the extraction of its layout, and every other cell from its schematic.*" [text_of $out]]} {
         error "extracted core not named"
     }
 }
@@ -210,10 +122,7 @@ case failed_run {
     set rows [figure_rows $out]
     expect_equal alpha.gap_ns [dict get $rows alpha.gap_ns] {{at least 1 ns} {2.5, met} {failed, not measured}}
     expect_equal alpha.level_v [dict get $rows alpha.level_v] {{} 1.234 failed}
-    set channel [open $out r]
-    set text [read $channel]
-    close $channel
-    if {![string match "*Runs that gave no figures:*mixed/blocks/spec/alpha/mixed``*" $text]} {
+    if {![string match "*Runs that gave no figures:*mixed/blocks/spec/alpha/mixed``*" [text_of $out]]} {
         error "failed run not listed in $out"
     }
 }
@@ -293,5 +202,4 @@ case bench_in_two_folders {
     expect_failure [run_table $root] {more than one output folder}
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
+finish

@@ -53,6 +53,13 @@ proc table_lines {} {
     return [split $text \n]
 }
 
+# The script must stop with a message matching the pattern, else the complaint
+proc expect_refused {pattern complaint script} {
+    if {![catch {uplevel 1 $script} message] || ![regexp $pattern $message]} {
+        error $complaint
+    }
+}
+
 proc row_of {lines corner} {
     set index [lsearch -exact $lines "   * - $corner"]
     if {$index < 0} {
@@ -78,68 +85,50 @@ case area_and_wiring {
 
 case schematic_run_on_layout {
     set folder [run_folder wrong layout $schematic_pedestals $settles]
-    if {![catch {extracted::values $folder schematic} message] || ![regexp {ran on the layout core} $message]} {
-        error "accepted a schematic table run on the layout"
-    }
+    expect_refused {ran on the layout core} "accepted a schematic table run on the layout" {extracted::values $folder schematic}
 }
 
 case extracted_run_on_schematic {
     set folder [run_folder wrong_way schematic $layout_pedestals $settles]
-    if {![catch {extracted::values $folder layout} message] || ![regexp {ran on the schematic core} $message]} {
-        error "accepted an extracted table run on the schematic"
-    }
+    expect_refused {ran on the schematic core} "accepted an extracted table run on the schematic" {extracted::values $folder layout}
 }
 
 case core_netlist_unlabelled {
     set folder [run_folder unlabelled unlabelled $layout_pedestals $settles]
-    if {![catch {extracted::values $folder layout} message] || ![regexp {does not say it is an extraction} $message]} {
-        error "accepted a core netlist that names no extraction"
-    }
+    expect_refused {does not say it is an extraction} "accepted a core netlist that names no extraction" {extracted::values $folder layout}
 }
 
 case core_netlist_missing {
     set folder [run_folder no_core none $layout_pedestals $settles]
-    if {![catch {extracted::values $folder layout} message] || ![regexp {no netlist of the core} $message]} {
-        error "accepted a run with no core netlist"
-    }
+    expect_refused {no netlist of the core} "accepted a run with no core netlist" {extracted::values $folder layout}
 }
 
 case missing_corner {
     set folder [run_folder short layout [dict remove $layout_pedestals fast] $settles]
-    if {![catch {extracted::values $folder layout} message] || ![regexp {no pedestal at fast} $message]} {
-        error "accepted a table with no fast pedestal"
-    }
+    expect_refused {no pedestal at fast} "accepted a table with no fast pedestal" {extracted::values $folder layout}
 }
 
 case garbled_value {
     set folder [run_folder garbled layout [dict replace $layout_pedestals slow {9.0 high 3.0}] $settles]
-    if {![catch {extracted::values $folder layout} message] || ![regexp {"high" is not a number} $message]} {
-        error "accepted a word as a value"
-    }
+    expect_refused {"high" is not a number} "accepted a word as a value" {extracted::values $folder layout}
 }
 
 case missing_file {
     set folder [run_folder no_values layout $layout_pedestals $settles]
     file delete [file join $folder spec values.csv]
-    if {![catch {extracted::values $folder layout} message] || ![regexp {no such file} $message]} {
-        error "accepted a missing values file"
-    }
+    expect_refused {no such file} "accepted a missing values file" {extracted::values $folder layout}
 }
 
 case unequal_samples {
     set schematic [extracted::values [run_folder a schematic $schematic_pedestals $settles] schematic]
     set layout [extracted::values [run_folder b layout [dict replace $layout_pedestals tt {1.0 2.0}] $settles] layout]
-    if {![catch {extracted::table $schematic $layout 1 1 run} message] || ![regexp {3 schematic and 2 extracted} $message]} {
-        error "accepted unequal sample counts"
-    }
+    expect_refused {3 schematic and 2 extracted} "accepted unequal sample counts" {extracted::table $schematic $layout 1 1 run}
 }
 
 case report_without_area {
     set bare [file join $scratch bare.json]
     write $bare {{"figures": {"core.wiring_fF": 219.04}}}
-    if {![catch {extracted::figure $bare core.area_um2} message] || ![regexp {no figure core.area_um2} $message]} {
-        error "accepted a report without the area"
-    }
+    expect_refused {no figure core.area_um2} "accepted a report without the area" {extracted::figure $bare core.area_um2}
 }
 
 finish

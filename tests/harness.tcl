@@ -42,6 +42,25 @@ proc write {file text} {
     close $channel
 }
 
+proc text_of {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Exit status and output of a Tcl script run apart
+proc run_tclsh {script args} {
+    if {![catch {exec tclsh $script {*}$args 2>@1} output options]} {
+        return [list 0 $output]
+    }
+    set code [dict get $options -errorcode]
+    if {[lindex $code 0] ne "CHILDSTATUS"} {
+        error "cannot run $script: $output"
+    }
+    return [list [lindex $code 2] $output]
+}
+
 proc finish {} {
     if {[info exists ::scratch]} {
         file delete -force $::scratch

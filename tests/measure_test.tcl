@@ -1,37 +1,13 @@
 # Tests for scripts/measure.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here harness.tcl]
 source [file join $here .. scripts measure.tcl]
 set cases_dir [file join $here cases]
 set pi [expr {acos(-1.0)}]
 
-# Case bookkeeping
-set passed 0
-set failed 0
-
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "MISS $name: $reason"
-        incr ::failed
-    } else {
-        incr ::passed
-    }
-}
-
-proc expect_near {what got want tolerance} {
-    if {!([string is double -strict $got] && abs($got - $want) <= $tolerance)} {
-        error "$what is $got, expected $want within $tolerance"
-    }
-}
-
 proc expect_relative {what got want fraction} {
     expect_near $what $got $want [expr {abs($want) * $fraction}]
-}
-
-proc expect_equal {what got want} {
-    if {$got ne $want} {
-        error "$what is \"$got\", expected \"$want\""
-    }
 }
 
 proc expect_error {what pattern script} {
@@ -44,10 +20,7 @@ proc expect_error {what pattern script} {
 }
 
 # Scratch folder for generated waveforms
-set scratch_file [file tempfile scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] measure_test]]
-close $scratch_file
-file delete $scratch
-file mkdir $scratch
+scratch_folder measure_test
 
 proc write_wave {name names rows} {
     set path [file join $::scratch $name.dat]
@@ -603,6 +576,4 @@ wrdata $wave v(in) v(out) i(vin) iin
     expect_relative "50% delay" [expr {[measure::crossing $data v(out) 0.5 rise 1] - $t_edge}] [expr {1e-6 * log(2.0)}] 0.01
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

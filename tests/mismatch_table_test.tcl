@@ -2,38 +2,9 @@
 
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
-
-# Case bookkeeping
-set passed 0
-set failed 0
-
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "MISS $name: [string map {\n " / "} $reason]"
-        incr ::failed
-    } else {
-        puts "pass $name"
-        incr ::passed
-    }
-}
-
-proc expect_equal {what got want} {
-    if {$got ne $want} {
-        error "$what is \"$got\", expected \"$want\""
-    }
-}
-
-set scratch_file [file tempfile scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] mismatch_table_test]]
-close $scratch_file
-file delete $scratch
-file mkdir $scratch
-
-proc write {file text} {
-    file mkdir [file dirname $file]
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
-}
+source [file join $here harness.tcl]
+source [file join $here table_harness.tcl]
+scratch_folder mismatch_table_test
 
 # A signoff output folder with one pedestal run a sample, as signoff sim
 # leaves it: values.csv lists every sample only when all of them ran
@@ -67,52 +38,9 @@ proc pedestal_runs {name corner signed {status "met on the schematic"} {broken {
 proc run_table {samples args} {
     set out [file join $::scratch mismatch.rst]
     file delete $out
-    set status 0
-    if {[catch {exec tclsh scripts/mismatch_table.tcl --samples $samples --aim 100 --date 2026-12-23 \
-            --revision abc1234 --command "make mismatch" --out $out {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            error "cannot run mismatch_table.tcl: $output"
-        }
-        set status [lindex $code 2]
-    }
+    lassign [run_tclsh scripts/mismatch_table.tcl --samples $samples --aim 100 --date 2026-12-23 \
+        --revision abc1234 --command "make mismatch" --out $out {*}$args] status output
     return [list $status $output $out]
-}
-
-# list-tables of an rst file, each a list of rows
-proc rst_tables {file} {
-    set channel [open $file r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set tables {}
-    set table {}
-    set row {}
-    foreach line $lines {
-        if {[string match ".. list-table::" $line]} {
-            if {[llength $row] > 0} {
-                lappend table $row
-            }
-            if {[llength $table] > 0} {
-                lappend tables $table
-            }
-            set table {}
-            set row {}
-        } elseif {[regexp {^   \* -\s?(.*)$} $line -> cell]} {
-            if {[llength $row] > 0} {
-                lappend table $row
-            }
-            set row [list $cell]
-        } elseif {[regexp {^     -\s?(.*)$} $line -> cell]} {
-            lappend row $cell
-        }
-    }
-    if {[llength $row] > 0} {
-        lappend table $row
-    }
-    if {[llength $table] > 0} {
-        lappend tables $table
-    }
-    return $tables
 }
 
 proc results {file} {
@@ -131,19 +59,6 @@ proc expect_row {file corner want} {
     expect_equal "$corner row" [dict get $rows $corner] $want
 }
 
-proc expect_failure {result pattern} {
-    lassign $result status output out
-    if {$status != 2} {
-        error "exited with $status, not 2: $output"
-    }
-    if {![regexp -nocase -- $pattern $output]} {
-        error "failed, but not for /$pattern/: $output"
-    }
-    if {[file exists $out]} {
-        error "wrote $out all the same"
-    }
-}
-
 # mean 2.5, sigma sqrt(3875/3), worst +50; magnitudes 27.5, sqrt(875/3), 50
 case known_spread {
     set folder [pedestal_runs known tt {-30.0 10.0 50.0 -20.0}]
@@ -152,13 +67,6 @@ case known_spread {
     expect_row $out tt {{4 of 4} 2.5 35.9 50.0 27.5 17.1 50.0 within met}
     set run [lindex [rst_tables $out] 1]
     expect_equal "run table" [lindex $run 1] {2026-12-23 abc1234 {``make mismatch``}}
-}
-
-proc text_of {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 case netlists_named {
@@ -290,5 +198,4 @@ case no_revision {
     }
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
+finish

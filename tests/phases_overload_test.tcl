@@ -2,181 +2,11 @@
 
 set here [file dirname [file normalize [info script]]]
 cd [file dirname $here]
+source [file join $here harness.tcl]
+source [file join $here post_harness.tcl]
+scratch_folder phases_overload_test
 
-# Case bookkeeping
-set passed 0
-set failed 0
-
-proc case {name body} {
-    if {[catch {uplevel 1 $body} reason]} {
-        puts "MISS $name: [string map {\n " / "} $reason]"
-        incr ::failed
-    } else {
-        puts "pass $name"
-        incr ::passed
-    }
-}
-
-proc expect_near {what got want tolerance} {
-    if {!([string is double -strict $got] && abs($got - $want) <= $tolerance)} {
-        error "$what is $got, expected $want within $tolerance"
-    }
-}
-
-set scratch_file [file tempfile scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] phases_overload_test]]
-close $scratch_file
-file delete $scratch
-file mkdir $scratch
-
-proc run_folder {name} {
-    set folder [file join $::scratch $name]
-    file delete -force $folder
-    file mkdir $folder
-    return $folder
-}
-
-# Waveforms
-proc pwl {points t} {
-    set t_previous [lindex $points 0]
-    set v_previous [lindex $points 1]
-    if {$t <= $t_previous} {
-        return $v_previous
-    }
-    foreach {t_next v_next} [lrange $points 2 end] {
-        if {$t <= $t_next} {
-            return [expr {$v_previous + ($v_next - $v_previous) * ($t - $t_previous) / ($t_next - $t_previous)}]
-        }
-        set t_previous $t_next
-        set v_previous $v_next
-    }
-    return $v_previous
-}
-
-proc knots {args} {
-    set times {}
-    foreach points $args {
-        foreach {t value} $points {
-            lappend times $t
-        }
-    }
-    return $times
-}
-
-# Random steps, finer inside each {t0 t1 step} span, every knot on the grid
-proc time_grid {t_end coarse spans breakpoints seed} {
-    expr {srand($seed)}
-    foreach {t0 t1 fine} $spans {
-        lappend breakpoints $t0 $t1
-    }
-    set breakpoints [lsort -real -unique $breakpoints]
-    set times {0.0}
-    set t 0.0
-    while {$t < $t_end} {
-        set step $coarse
-        foreach {t0 t1 fine} $spans {
-            if {$t >= $t0 && $t < $t1} {
-                set step [expr {min($step, $fine)}]
-            }
-        }
-        set next [expr {min($t + $step * (0.3 + 1.4 * rand()), $t_end)}]
-        foreach breakpoint $breakpoints {
-            if {$breakpoint > $t && $breakpoint <= $next} {
-                set next $breakpoint
-                break
-            }
-        }
-        lappend times $next
-        set t $next
-    }
-    return $times
-}
-
-proc write_rows {folder file names rows} {
-    set channel [open [file join $folder $file] w]
-    puts $channel " [join [lmap name $names {format %-15s $name}] { }]"
-    foreach row $rows {
-        puts $channel [join [lmap value $row {format "% .12e" $value}] " "]
-    }
-    close $channel
-}
-
-# Running a post script
-proc run_post {folder script} {
-    set ::env(SIGNOFF_DIR) $folder
-    if {![catch {exec tclsh benches/$script.tcl 2>@1} output options]} {
-        return [list 0 $output]
-    }
-    set code [dict get $options -errorcode]
-    if {[lindex $code 0] ne "CHILDSTATUS"} {
-        error "cannot run benches/$script.tcl: $output"
-    }
-    return [list [lindex $code 2] $output]
-}
-
-proc figures {folder script} {
-    lassign [run_post $folder $script] status output
-    if {$status != 0} {
-        error "$script.tcl exited with $status: $output"
-    }
-    set table [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (.*)$} $line -> name value]} {
-            dict set table $name $value
-        }
-    }
-    return $table
-}
-
-proc expect_figure {table name want tolerance} {
-    if {![dict exists $table $name]} {
-        error "no \"$name = \" line in the output"
-    }
-    expect_near $name [dict get $table $name] $want $tolerance
-}
-
-proc expect_failure {folder pattern script} {
-    lassign [run_post $folder $script] status output
-    if {$status == 0} {
-        error "$script.tcl exited with 0 and printed [string map {\n "; "} [string trim $output]]"
-    }
-    if {![regexp -nocase -- $pattern $output]} {
-        error "$script.tcl exited with $status but not for /$pattern/: $output"
-    }
-}
-
-# A good run folder's data file without the file, without one column, with a word
-proc broken_cases {label good_folder file column script} {
-    set channel [open [file join $good_folder $file] r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-
-    case ${label}_missing_file {
-        expect_failure [run_folder ${label}_missing_file] {no such file} $script
-    }
-
-    case ${label}_missing_column {
-        set index [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $column]
-        if {$index < 1} {
-            error "no column $column in $file"
-        }
-        set rows [lmap line $lines {join [lreplace [regexp -all -inline {\S+} $line] $index $index] "  "}]
-        set folder [run_folder ${label}_missing_column]
-        set channel [open [file join $folder $file] w]
-        puts $channel [join $rows \n]
-        close $channel
-        expect_failure $folder "no vector \"[string map {( \\( ) \\)} $column]\"" $script
-    }
-
-    case ${label}_garbled {
-        set fields [regexp -all -inline {\S+} [lindex $lines 5]]
-        set garbled [lreplace $lines 5 5 [join [lreplace $fields 1 1 high] "  "]]
-        set folder [run_folder ${label}_garbled]
-        set channel [open [file join $folder $file] w]
-        puts $channel [join $garbled \n]
-        close $channel
-        expect_failure $folder {"high" is not a number} $script
-    }
-}
+# These files hold each breakpoint once and write 12 digits after the point
 
 # phases: every gate line is a fraction of vdd. Before 0.25 us all lines sit
 # at 0.3 (unresolved), by 0.27 us they reach SLEEP; each later event {t dir}
@@ -254,7 +84,7 @@ proc phases_folder {name gaps {changes {}}} {
     }
 
     set rows {}
-    foreach t [time_grid 47e-6 0.2e-6 $spans $breakpoints 31] {
+    foreach t [time_grid 47e-6 0.2e-6 $spans $breakpoints 31 0] {
         set supply [pwl $::vdd_points $t]
         set row [list $t $supply [pwl {0 0 31e-6 0 32e-6 1.2} $t] [pwl $::supply_points $t]]
         foreach points $fractions {
@@ -264,7 +94,7 @@ proc phases_folder {name gaps {changes {}}} {
     }
     set folder [run_folder $name]
     write_rows $folder phases.dat {time v(vdd) v(vddd) supply_vdd v(xafe.s0) v(xafe.s0_b) v(xafe.s1) v(xafe.s1_b)
-        v(xafe.s2) v(xafe.s2_b) v(xafe.pwr) v(xafe.pwr_b)} $rows
+        v(xafe.s2) v(xafe.s2_b) v(xafe.pwr) v(xafe.pwr_b)} $rows 12
     return $folder
 }
 
@@ -348,7 +178,7 @@ case phases_s0_stuck {
     expect_failure $folder {switch s0 does not open} phases
 }
 
-broken_cases phases [file join $scratch phases_least_second] phases.dat v(xafe.s1_b) phases
+broken_cases phases [file join $scratch phases_least_second] phases.dat v(xafe.s1_b) {no such file} phases
 
 # overload: out against vref through both frames; vref 0.9 V, vdd 3.0 V
 proc overload_folder {name pedestal_na first_na rt} {
@@ -363,12 +193,12 @@ proc overload_folder {name pedestal_na first_na rt} {
     set in {0 0 1e-6 0.7}
 
     set rows {}
-    foreach t [time_grid 27e-6 0.2e-6 {} [knots $vdd $vref $offset $g $x $in] 37] {
+    foreach t [time_grid 27e-6 0.2e-6 {} [knots $vdd $vref $offset $g $x $in] 37 0] {
         set v_ref [pwl $vref $t]
         lappend rows [list $t [expr {$v_ref + [pwl $offset $t]}] $v_ref [pwl $vdd $t] [pwl $in $t] [pwl $x $t] [pwl $g $t]]
     }
     set folder [run_folder $name]
-    write_rows $folder overload.dat {time v(out) v(vref) v(vdd) v(in) v(xafe.xcore.x) v(xafe.xcore.g)} $rows
+    write_rows $folder overload.dat {time v(out) v(vref) v(vdd) v(in) v(xafe.xcore.x) v(xafe.xcore.g)} $rows 12
     return $folder
 }
 
@@ -398,22 +228,10 @@ case overload_low_rt {
     expect_failure [overload_folder overload_low_rt 42.0 -23.0 15e3] {not plausible} overload
 }
 
-broken_cases overload [file join $scratch overload_above] overload.dat v(vref) overload
+broken_cases overload [file join $scratch overload_above] overload.dat v(vref) {no such file} overload
 
 case no_signoff_dir {
-    set saved $env(SIGNOFF_DIR)
-    unset env(SIGNOFF_DIR)
-    set quiet {}
-    foreach script {phases overload} {
-        if {![catch {exec tclsh benches/$script.tcl 2>@1}]} {
-            lappend quiet $script
-        }
-    }
-    set env(SIGNOFF_DIR) $saved
-    if {[llength $quiet] > 0} {
-        error "exited with 0 without SIGNOFF_DIR: $quiet"
-    }
+    expect_signoff_dir_needed {phases overload}
 }
 
-file delete -force $scratch
-puts "$passed passed, $failed failed"
+finish

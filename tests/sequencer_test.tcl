@@ -1,12 +1,11 @@
 # Sequencer testbench in Icarus, on the RTL and on the synthesised netlist
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source tests/harness.tcl
 set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set models [list [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]]
 file mkdir build/test
 
-set passed 0
-set failed 0
 foreach {label source} {rtl rtl/sequencer.sv synth build/synth/sequencer.v} {
     if {![file exists $source]} {
         puts "MISS $label: $source is missing"
@@ -38,5 +37,4 @@ foreach {label source} {rtl rtl/sequencer.sv synth build/synth/sequencer.v} {
     }
 }
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -19,8 +19,7 @@ foreach path [list $writer $netlist $kit_file] {
 file mkdir $out_dir
 
 # Score
-set passed 0
-set failed 0
+source [file join [file dirname [info script]] harness.tcl]
 
 # The condition is evaluated in the caller, and an error in it counts as a miss.
 proc check {name condition {detail ""}} {
@@ -243,4 +242,4 @@ foreach {case json} [list \
     check "writer fails on $case" {$code != 0 && ![file exists $output]} "exit $code: $message"
 }
 
-puts "$passed passed, $failed failed"
+finish
