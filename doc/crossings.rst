@@ -654,7 +654,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.pedestal_na``
      - at most 200 nA
      - 11.41 to 19.7, met
-     - 1 of 5 runs failed, 10.56 to 16.41, not measured
+     - 10.56 to 22.06, met
      - 16.01 to 25.64, met
      - 16.2 to 27.6, met
      - 6.869 to 15.21, met
@@ -663,7 +663,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.pedestal_signed_na``
      -
      - -19.7 to -11.41
-     - 1 of 5 runs failed, -16.41 to -10.56
+     - -22.06 to -10.56
      - -25.64 to -16.01
      - -27.6 to -16.2
      - -15.21 to -6.869
@@ -672,7 +672,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.rt_kohm``
      -
      - 55.07 to 55.27
-     - 1 of 5 runs failed, 44.31 to 44.44
+     - 44.28 to 44.44
      - 45.08 to 45.24
      - 44.28 to 44.44
      - 55.07 to 55.27
@@ -681,7 +681,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.x_sample_v``
      -
      - 1.233 to 1.255
-     - 1 of 5 runs failed, 2.078 to 2.099
+     - 2.078 to 2.099
      - 1.253 to 1.283
      - 1.323 to 1.344
      - 1.973 to 1.998
@@ -690,7 +690,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.g_sample_v``
      -
      - 1.233 to 1.255
-     - 1 of 5 runs failed, 2.078 to 2.099
+     - 2.078 to 2.099
      - 1.253 to 1.283
      - 1.323 to 1.344
      - 1.973 to 1.998
@@ -699,7 +699,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.x_step_v``
      -
      - 0.07339 to 0.1282
-     - 1 of 5 runs failed, 0.05092 to 0.107
+     - 0.05092 to 0.107
      - 0.1248 to 0.1785
      - 0.06364 to 0.1203
      - 0.04089 to 0.09313
@@ -708,7 +708,7 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
    * - ``pedestal.out_min_hold_v``
      -
      - 1.102 to 1.181
-     - 1 of 5 runs failed, 1.97 to 2.047
+     - 1.97 to 2.047
      - 1.073 to 1.156
      - 1.2 to 1.279
      - 1.88 to 1.957
@@ -716,26 +716,22 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
      - 1.533 to 1.612
    * - ``pedestal.mc_vds_sample_edge_v``
      -
-     - 0.05209 to 0.05801
-     - 1 of 5 runs failed, 0.9563 to 1.052
+     - 0.05211 to 0.05803
+     - 0.9563 to 1.053
      - 0.07085 to 0.0902
-     - 0.06426 to 0.09964
-     - 0.8249 to 0.9176
-     - 0.4255 to 0.5155
-     - 0.4171 to 0.5068
+     - 0.06423 to 0.09966
+     - 0.8248 to 0.9172
+     - 0.425 to 0.5152
+     - 0.4165 to 0.5069
    * - ``pedestal.mc_vds_hold_edge_v``
      -
      - 0.4202 to 0.5112
-     - 1 of 5 runs failed, 1.308 to 1.395
+     - 1.308 to 1.395
      - 0.4641 to 0.5594
      - 0.4404 to 0.5318
      - 1.294 to 1.381
      - 0.8819 to 0.9714
      - 0.8799 to 0.9711
-
-Runs that gave no figures:
-
-- ``build/crossings/ff_cold/pedestal/spec/pedestal/ff_cold_sample_1``
 
 Run
 ---
@@ -747,5 +743,5 @@ Run
      - Revision
      - Command
    * - 2026-12-23
-     - 01e61f5-dirty
-     - ``signoff sim crossings/crossings.toml startup stab_in inmove stab_mem stab_sample stab_tia settle phases --corner X -j 3 --out build/crossings/X/blocks, and pedestal --samples 5 into build/crossings/X/pedestal, for X in ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf fs``
+     - 13178ec
+     - ``signoff sim crossings/crossings.toml startup stab_in inmove stab_mem stab_sample stab_tia settle phases --corner X -j 4 --out build/crossings/X/blocks, and pedestal --samples 5 into build/crossings/X/pedestal, for X in ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf fs``
