@@ -95,15 +95,28 @@ packages; `.ci/run` installs any that are missing.
 | Icarus Verilog | the sequencer testbench |
 | tclsh and tcllib | the measurements, the netlist writer and the tests |
 | gnuplot | the frame plot of `make` |
+| Magic | draws the core from layout/core.tcl into build/layout/core.gds; `signoff` extracts it |
+| Netgen and KLayout | LVS and the kit's DRC deck inside `signoff`; KLayout also draws doc/core_layout.png |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT` (default /opt/pdk).
 
 ## Use
 
-`make` builds the netlists and the sequencer, runs one frame at typical (about 10 minutes) and prints the read
-current, and writes build/frame_tt.png with `out` and the phases. `make test` runs the own tests
-(measurements, netlist writer and sequencer) and then `signoff run` on
-signoff/kirdarkcancel.toml. `make sim BENCH=pedestal CORNER=slow` runs one bench at one corner.
+`make` builds the netlists, the sequencer and the core's layout, runs one frame at typical (about
+10 minutes) and prints the read current, and writes build/frame_tt.png with `out` and the phases.
+`make test` runs the own tests (measurements, table scripts, netlist writer and sequencer) and then
+`signoff run` on every configuration in signoff/: kirdarkcancel.toml (every row of the
+specification, with the core extracted) and core.toml (the drawn core alone: DRC, LVS and read
+settling on its extraction). `make sim BENCH=pedestal CORNER=slow` runs one bench at one corner.
+
+Records too long for CI are make targets whose results are committed in doc/:
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make mismatch JOBS=8` | the pedestal with 100 mismatch samples at each corner | doc/mismatch.rst |
+| `make crossings JOBS=8` | each block's shortest bench at seven corner crossings, the pedestal with 5 samples | doc/crossings.rst |
+| `make extracted` | pedestal and settling on the schematic core, beside the last sign-off run on the extracted core | doc/extracted.rst |
+| `make layout-picture` | a picture of build/layout/core.gds | doc/core_layout.png |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 signoff/pending, which CI prints.
@@ -114,9 +127,11 @@ signoff/pending, which CI prints.
 |---|---|
 | xschem | leaf cells: bias, rgc_in, mem, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
 | spice | upper levels: core, tia, phases, afe and the top, kirdarkcancel |
+| layout | core.tcl, the Magic script that draws the core |
+| crossings | the configuration of the corner crossings, run outside CI |
 | rtl | the sequencer |
 | benches | ngspice decks and the Tcl scripts that take their figures |
 | scripts | synthesis, the SPICE netlist writer, the measurement library, plots |
-| signoff | the sign-off configuration, its locked limits and the pending list |
+| signoff | the two sign-off configurations, their locked limits and the pending list |
 | tests | own tests, their cases and the planted faults |
-| doc | design notes and the design review |
+| doc | design notes, the design review, the recorded mismatch, crossing and extracted tables, plots |
