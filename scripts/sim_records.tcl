@@ -1,4 +1,5 @@
 # Reading the run folders that signoff sim leaves, for the recorded tables
+package require csv
 
 namespace eval records {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
@@ -87,7 +88,8 @@ proc records::values_csv {file} {
     set line_number 1
     foreach line [lrange $lines 1 end] {
         incr line_number
-        set fields [split $line ,]
+        # a where such as "tt, sigma of 10 samples" comes quoted
+        set fields [csv::split $line]
         if {[llength $fields] != 5} {
             error "$file:$line_number: [llength $fields] fields, the header has 5"
         }

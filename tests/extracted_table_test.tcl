@@ -21,6 +21,7 @@ proc run_folder {name core pedestals settles} {
         }
         append text "read_settling,$corner,[dict get $settles $corner],us,schematic\n"
         append text "wake,$corner,2.5,us,schematic\n"
+        append text "opamp_offset,\"$corner, sigma of 10 samples\",0.68,mV,schematic\n"
     }
     set folder [file join $::scratch $name]
     write [file join $folder spec values.csv] $text
