@@ -132,3 +132,15 @@ At the crossing ff, 3.6 V, -20 C, mismatch sample 1 of ``pedestal`` stopped 28 n
 the kit's PSP model as at the clock edges above, here at 18 V/us on every supply-fed node. The
 bench now ramps ``vdd`` in 0.5 us, still well before the enable edge at 1 us, and the sample
 runs. A limit on the time step (5 ns) also worked but costs more run time.
+
+Power-down current after a frame
+--------------------------------
+
+At fast the ``frame`` bench now reads 0.91 uA of power-down current against the 1 uA row, up
+from 0.75 uA. The ``vddd`` share is unchanged at 0.74 uA, and the ``vdd`` share rose from
+0.014 uA to 0.18 uA. It is a settling tail, not leakage. The row averages the 10 us that start
+2 us after READ, while ``vref`` still creeps towards ``vdd`` through its larger filter and the
+op-amp's output drifts down. In the CI frame at fast the ``vdd`` current falls from 0.30 uA
+(2.4 to 5 us after READ) to 0.11 uA (7.4 to 10 us). A SLEEP-only run of each block with its
+own supply (a scratch deck, fast corner) drew 2.7 nA in all from ``vdd`` after 30 us. The row
+is met, with less margin than before, and we have left the circuit as it is.
