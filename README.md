@@ -24,41 +24,61 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 
 ## Results
 
-Figures below are copied from the table that `signoff run signoff/kirdarkcancel.toml` wrote
-(build/signoff/kirdarkcancel/spec/table.md) when `.ci/run` ran on a clean clone of revision
-fd818ad on 2026-12-22. Every figure comes from the schematic: the leaf cells netlisted from
-xschem with estimated wire loads, no layout is drawn yet. Rows with mismatch (pedestal) ran 10
-fixed-seed samples at each corner. Rows marked not measured belong to parts that are not built
-yet and stand in signoff/pending, as does the noise stretch row.
+Figures below are copied from the tables that `signoff run` wrote
+(build/signoff/kirdarkcancel/spec/table.md and build/signoff/core/spec/table.md) when `.ci/run`
+ran on a clean clone of revision 900115b on 2026-12-23. That CI run took 11 minutes 21 seconds
+on 8 cores. The core is drawn (see below). Every bench that instantiates it simulates Magic's
+extraction of that layout, with the other blocks as xschem schematics carrying estimated wire
+loads. Those benches are pedestal, inl, wake, settle, inmove, frame, stab_tia, droop, phases and
+overload. The benches that open a loop inside the core (stab_in, stab_mem, stab_sample, noise),
+offset and startup run on schematics only. Note that `signoff` prints "met on the schematic"
+for every row of the models configuration, because some blocks stay schematic there. Only the
+core's own configuration labels its row extracted. Rows with mismatch ran 10 fixed-seed
+samples at each corner. Rows marked not measured belong to parts that are not built yet and
+are listed in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Residual pedestal, input-referred, 10 uA dark sampled, 10 us hold, zero signal, no trim | at most 200 | 103.19 | nA | fast sample 7 | 1.9747 | 103.19 | met on the schematic |
-| Integral nonlinearity over 0 to 20 uA, eleven-level stepped read, of full scale | at most 0.5 | 0.00062097 | % | slow | 0.00045639 | 0.00062097 | met on the schematic |
-| Wake from the enable edge to the output within 0.5% of final, 10 uA tracked | at most 5 | 1.9316 | us | slow | 1.24 | 1.9316 | met on the schematic |
-| Read-phase settling to within 0.5% of the final step | at most 2 | 0.7323 | us | slow | 0.44967 | 0.7323 | met on the schematic |
-| Input node movement over 0 to 30 uA | at most 20 | 1.0052 | mV | slow | 0.9691 | 1.0052 | met on the schematic |
-| Active power from both supplies | at most 1.4 | 0.47247 | mW | tt | 0.47247 | 0.47247 | met on the schematic |
-| Power-down current from both supplies | at most 1 | 0.75027 | uA | fast | 0.75027 | 0.75027 | met on the schematic |
-| Input-referred noise, rms, an estimate from .noise plus sampled kT/C | at most 15 | 29.722 | nA | fast | 18.044 | 29.722 | missed on the schematic (stretch) |
-| Hold droop over 100 us at 85 C | at most 50 | 2.1571 | nA | fast temp=85 | 0.9468 | 2.1571 | met on the schematic (stretch) |
-| Whole channel with its logic, one frame, signal read at typical | at least 9.7, at most 10.3 | 9.8622 | uA | tt | 9.8622 | 9.8622 | met on the schematic |
-| Whole channel with its logic, one frame, signal read at every corner | at least 8.5, at most 11.5 | 8.9772 | uA | fast | 8.9772 | 10.77 | met on the schematic |
-| Transimpedance loop phase margin, loaded by the core | at least 60 | 63.634 | deg | fast | 63.634 | 73.617 | met on the schematic |
-| Input regulated-cascode loop phase margin, 2 pF photodiode, 0 to 30 uA | at least 60 | 66.868 | deg | fast | 66.868 | 69.132 | met on the schematic |
-| Memory regulated-cascode loop phase margin | at least 60 | 86.068 | deg | fast | 86.068 | 87.457 | met on the schematic |
-| Memory loop phase margin while sampling, 0 and 10 uA dark | at least 60 | 87.283 | deg | fast | 87.283 | 88.615 | met on the schematic |
-| Bias start-up from the enable edge to within 1% of final | at most 2 | 0.25055 | us | slow | 0.18164 | 0.25055 | met on the schematic |
-| Bias start-up on a 100 us supply ramp, from 95% of vdd to within 1% of final | at most 2 | 0 | us | tt | 0 | 0 | met on the schematic |
-| Model against transistors on residual pedestal, same corner | at most 20 |  | nA |  |  |  | not measured |
-| Self-checking sequencer bench with the model, failures | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus, unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow, routing violations | at most 0 |  |  |  |  |  | not measured |
-| Setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Row | Limit | Worst | Unit | Where | Netlist of the core | Status |
+|---|---|---|---|---|---|---|
+| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 42.4 | nA | fast sample 9 | extracted | met |
+| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.0014 | % | slow | extracted | met |
+| Wake from the enable edge, 0.5% of final, 10 uA tracked | at most 5 | 2.91 | us | slow | extracted | met |
+| Read-phase settling to 0.5% of the step (models configuration) | at most 2 | 1.26 | us | slow | extracted | met |
+| Read-phase settling, core's own configuration | at most 2 | 1.26 | us | slow | extracted | met |
+| Input node movement over 0 to 30 uA | at most 20 | 1.01 | mV | slow | extracted | met |
+| Active power from both supplies | at most 1.4 | 0.502 | mW | tt | extracted | met |
+| Power-down current from both supplies | at most 1 | 0.912 | uA | fast | extracted | met |
+| Input-referred noise, .noise plus sampled kT/C (stretch) | at most 15 | 12.5 | nA | fast | schematic | met |
+| Hold droop over 100 us at 85 C (stretch) | at most 50 | 1.51 | nA | fast | extracted | met |
+| One frame with the sequencer, read at typical | 9.7 to 10.3 | 9.86 | uA | tt | extracted | met |
+| One frame with the sequencer, read at every corner | 8.5 to 11.5 | 8.98 | uA | fast | extracted | met |
+| Transimpedance loop phase margin, loaded by the core | at least 60 | 75.1 | deg | fast | extracted | met |
+| Input regulated-cascode loop phase margin | at least 60 | 66.7 | deg | fast | schematic | met |
+| Memory regulated-cascode loop phase margin | at least 60 | 86.1 | deg | fast | schematic | met |
+| Memory loop phase margin while sampling | at least 60 | 87.3 | deg | fast | schematic | met |
+| Bias start-up from the enable edge | at most 2 | 0.250 | us | slow | no core | met |
+| Bias start-up on a 100 us supply ramp | at most 2 | 0 | us | every corner | no core | met |
+| Least break-before-make gap (own row) | at least 1 | 1.69 | ns | tt | extracted | met |
+| Greatest break-before-make gap (own row) | at most 5 | 1.83 | ns | slow | extracted | met |
+| Time with S1 and S2 both closed, from vdd without vddd (own row) | at most 0 | 0 | ns | every corner | extracted | met |
+| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 14.7 | nA | fast | extracted | met |
+| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.677 | mV | fast | no core | met |
+| Model against transistors on residual pedestal | at most 20 | | nA | | | not measured |
+| Sequencer bench with the model, failures | at most 0 | | | | | not measured |
+| Reset test in Icarus, unknown outputs | at most 0 | | | | | not measured |
+| Stock OpenROAD flow: routing violations, setup slack at slow, hold slack at fast | 0, at least 0, at least 0 | | | | | not measured |
 
-One frame at typical from the `frame` bench of the same run (schematic), drawn by
-scripts/plot_frame.tcl:
+The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
+(`signoff run signoff/core.toml`, SIGNOFF PASS). It covers 15,523 um2 (141.7 x 109.6 um), and
+its extracted wiring adds 219 fF. The planted S1 gate-via slip in its layout script is caught
+by LVS. Pedestal and settling with the core as schematic and as extraction are compared in
+doc/extracted.rst, from the same CI run. Records outside CI are in doc/mismatch.rst (100
+mismatch samples at each corner, worst 48.6 nA at fast) and doc/crossings.rst (seven corner
+crossings, every row met).
+
+![The drawn core: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter and booster capacitors above](doc/core_layout.png)
+
+One frame at typical from the `frame` bench of the clean-clone run of revision fd818ad, with the
+first op-amp and the core as schematic, drawn by scripts/plot_frame.tcl:
 
 ![out, vref and the sequencer outputs through one frame at typical](doc/frame_tt.png)
 
@@ -71,7 +91,7 @@ scripts/plot_frame.tcl:
 | vss | supply | 0 V | ground and substrate |
 | in | input | near 0.7 V | photodiode cathode; the photocurrent leaves this node |
 | out | output | vref to vref + 1.1 V | vref + Rt times the signal current, into up to 5 pF |
-| vref | output | 1.35 V (slow) to 1.67 V (fast) | the output's zero, a high-impedance sense for a pseudo-differential ADC |
+| vref | output | 1.35 V (slow) to 1.67 V (fast) | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.5 pF to vdd inside |
 | clk | input | vddd | 2 MHz clock, free-running |
 | rst_n | input | vddd | asynchronous reset, active low |
 | en | input | vddd | a rising edge starts a frame; frames follow back to back while it stays high |
