@@ -3,11 +3,7 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 set data [measure::load [file join $::env(SIGNOFF_DIR) droop.dat]]
 
-set step [expr {[measure::at $data v(out) 117.9e-6] - [measure::at $data v(out) 109.9e-6]}]
-set rt [expr {$step / 10e-6}]
-if {$rt < 20e3} {
-    error "transimpedance $rt Ohm from the 10 uA step is not plausible"
-}
+set rt [measure::transimpedance $data 109.9e-6 117.9e-6]
 set drift [expr {[measure::at $data v(out) 109.9e-6] - [measure::at $data v(out) 9.9e-6]}]
 
 puts "droop_na = [expr {abs($drift) / $rt * 1e9}]"

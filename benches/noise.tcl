@@ -45,22 +45,21 @@ set ranked [lsort -real -decreasing -stride 2 -index 1 $devices]
 set report [open [file join $::env(SIGNOFF_DIR) noise_contributors.txt] w]
 puts $report [format "%-36s %10s %8s" device uV_rms share_pct]
 set bias_power 0.0
+set shown 0
 foreach {device value} $ranked {
     set share [expr {100.0 * ($value / $total) ** 2}]
     if {[regexp {(^|\.)xbias\.} $device]} {
         set bias_power [expr {$bias_power + $share}]
     }
-}
-set shown 0
-foreach {device value} $ranked {
-    if {[incr shown] > 12} {
-        break
+    if {[incr shown] == 1} {
+        set top_share $share
     }
-    puts $report [format "%-36s %10.2f %8.1f" $device [expr {$value * 1e6}] [expr {100.0 * ($value / $total) ** 2}]]
+    if {$shown <= 12} {
+        puts $report [format "%-36s %10.2f %8.1f" $device [expr {$value * 1e6}] $share]
+    }
 }
 close $report
 
-lassign $ranked top top_value
 puts "output_noise_uv = [expr {$total * 1e6}]"
-puts "top_share_pct = [expr {100.0 * ($top_value / $total) ** 2}]"
+puts "top_share_pct = $top_share"
 puts "bias_share_pct = $bias_power"

@@ -5,11 +5,7 @@ set data [measure::load [file join $::env(SIGNOFF_DIR) overload.dat]]
 
 # second frame: zero-signal read at the end of HOLD, then the 10 uA step for Rt
 set read [expr {[measure::at $data v(out) 22.9e-6] - [measure::at $data v(vref) 22.9e-6]}]
-set step [expr {[measure::at $data v(out) 26.9e-6] - [measure::at $data v(out) 22.9e-6]}]
-set rt [expr {$step / 10e-6}]
-if {$rt < 20e3} {
-    error "transimpedance $rt Ohm from the 10 uA step is not plausible"
-}
+set rt [measure::transimpedance $data 22.9e-6 26.9e-6]
 puts "pedestal_na = [expr {abs($read) / $rt * 1e9}]"
 puts "pedestal_signed_na = [expr {$read / $rt * 1e9}]"
 puts "rt_kohm = [expr {$rt / 1e3}]"

@@ -4,11 +4,7 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set data [measure::load [file join $::env(SIGNOFF_DIR) pedestal.dat]]
 
 set read [expr {[measure::at $data v(out) 21.9e-6] - [measure::at $data v(vref) 21.9e-6]}]
-set step [expr {[measure::at $data v(out) 29.9e-6] - [measure::at $data v(out) 21.9e-6]}]
-set rt [expr {$step / 10e-6}]
-if {$rt < 20e3} {
-    error "transimpedance $rt Ohm from the 10 uA step is not plausible"
-}
+set rt [measure::transimpedance $data 21.9e-6 29.9e-6]
 
 puts "pedestal_na = [expr {abs($read) / $rt * 1e9}]"
 puts "pedestal_signed_na = [expr {$read / $rt * 1e9}]"

@@ -396,6 +396,15 @@ proc measure::phase_margin {data gain_name phase_name} {
     return [list $best_margin $best_frequency]
 }
 
+# Transimpedance from the 10 uA step that a bench applies between two times
+proc measure::transimpedance {data before after} {
+    set rt [expr {([at $data v(out) $after] - [at $data v(out) $before]) / 10e-6}]
+    if {$rt < 20e3} {
+        error "transimpedance $rt Ohm from the 10 uA step is not plausible"
+    }
+    return $rt
+}
+
 # Worst of a set
 proc measure::worst_min {values} {
     return [tcl::mathfunc::min {*}[numbers $values worst_min]]

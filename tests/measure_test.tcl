@@ -576,4 +576,21 @@ wrdata $wave v(in) v(out) i(vin) iin
     expect_relative "50% delay" [expr {[measure::crossing $data v(out) 0.5 rise 1] - $t_edge}] [expr {1e-6 * log(2.0)}] 0.01
 }
 
+# Transimpedance from a 10 uA step: 0.5 V is 50 kOhm, a falling step or 0.15 V is refused
+proc step_wave {name before after} {
+    measure::load [write_wave $name {time v(out)} [list {0 1.0} {1e-6 1.0} [list 1.5e-6 $before] [list 2e-6 $before] [list 2.02e-6 $after] [list 3e-6 $after]]]
+}
+
+case transimpedance_half_volt {
+    expect_relative "Rt" [measure::transimpedance [step_wave rt_half 1.6 2.1] 1.9e-6 2.9e-6] 50e3 1e-9
+}
+
+case transimpedance_falling_step {
+    expect_error "falling step" {not plausible} {measure::transimpedance [step_wave rt_falling 2.1 1.6] 1.9e-6 2.9e-6}
+}
+
+case transimpedance_small_step {
+    expect_error "0.15 V step" {not plausible} {measure::transimpedance [step_wave rt_small 1.6 1.75] 1.9e-6 2.9e-6}
+}
+
 finish
