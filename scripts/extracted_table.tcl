@@ -67,13 +67,7 @@ proc extracted::values {folder netlist} {
 # Largest value and how many there were
 proc extracted::worst {values row corner} {
     set list [dict get $values [list $row $corner]]
-    set worst [lindex $list 0]
-    foreach value $list {
-        if {$value > $worst} {
-            set worst $value
-        }
-    }
-    return [list $worst [llength $list]]
+    return [list [tcl::mathfunc::max {*}$list] [llength $list]]
 }
 
 proc extracted::figure {report name} {
