@@ -27,7 +27,8 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 Figures below are copied from the tables that `signoff run` wrote
 (build/signoff/kirdarkcancel/spec/table.md and build/signoff/core/spec/table.md) when `.ci/run`
 ran on a clean clone of revision 900115b on 2026-12-23. That CI run took 11 minutes 21 seconds
-on 8 cores. The core is drawn (see below). Every bench that instantiates it simulates Magic's
+on 8 cores. A later clean-clone run of revision 3b96c08, after the measurement scripts shared
+their transimpedance step, wrote the same two tables to the last digit. The core is drawn (see below). Every bench that instantiates it simulates Magic's
 extraction of that layout, with the other blocks as xschem schematics carrying estimated wire
 loads. Those benches are pedestal, inl, wake, settle, inmove, frame, stab_tia, droop, phases and
 overload. The benches that open a loop inside the core (stab_in, stab_mem, stab_sample, noise),
