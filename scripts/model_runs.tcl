@@ -1,0 +1,260 @@
+# Block runs for the real-number model, and the model itself in Icarus
+
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable names {RT VOS VREF TRACK INJ_0 INJ_5 INJ_10 DROOP TAU_READ TAU_WAKE OUT_SLEEP VREF_SLEEP}
+}
+
+# Environment of a command bench
+proc model::setting {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+# A deck from one of the project's, with the corner's models and the cells in front
+proc model::deck {template folder name parameters} {
+    variable root
+    set source [file join $root $template]
+    set channel [open $source r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set text "[lindex $lines 0]\n"
+    append text ".include [setting SIGNOFF_HEADER]\n"
+    append text ".include [setting SIGNOFF_NETLIST]\n"
+    set extra [file join $folder stdcells.spice]
+    if {[file exists $extra]} {
+        append text ".include $extra\n"
+    }
+    foreach {key value} $parameters {
+        append text ".param $key=$value\n"
+    }
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            set line ".include [file join $root $path]"
+        }
+        append text "$line\n"
+    }
+
+    set deck [file join $folder $name.sp]
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+    return $deck
+}
+
+# Kit cells that the fixtures use and the cells' netlist may lack
+proc model::stdcells {folder cells} {
+    set netlist [setting SIGNOFF_NETLIST]
+    set channel [open $netlist r]
+    set have [read $channel]
+    close $channel
+
+    set kit [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set channel [open $kit r]
+    set library [read $channel]
+    close $channel
+
+    set text "* kit cells the fixtures need, copied at run time from the kit's netlist\n"
+    foreach cell $cells {
+        if {[regexp -nocase -line "^\\.subckt\\s+$cell\\s" $have]} {
+            continue
+        }
+        if {![regexp -nocase "(\\.subckt\\s+$cell\\s.*?\\.ends\[^\\n\]*)" $library -> body]} {
+            error "the kit has no $cell"
+        }
+        append text "$body\n"
+    }
+    set channel [open [file join $folder stdcells.spice] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ngspice in batch, one thread; any error voids the run
+proc model::spice {deck} {
+    set folder [file dirname $deck]
+    set log [file rootname $deck].log
+    set status [catch {exec ngspice -b [file tail $deck] << "" > $log 2>@1} message]
+    if {[catch {set channel [open $log r]} problem]} {
+        error "ngspice wrote no log for $deck: $problem"
+    }
+    set text [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $deck: $message"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)} $line] || [regexp {no such vector|simulation interrupted|Timestep too small} $line]} {
+            error "ngspice on $deck: $line"
+        }
+    }
+    return $text
+}
+
+# "name = value" lines of a log
+proc model::printed {text name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $text -> value]} {
+        error "no $name in the log"
+    }
+    return [measure::number $value $name]
+}
+
+# Transimpedance stage: sleep levels, wake, offset at zero signal, Rt and the read time constant
+proc model::tia_figures {data} {
+    set band 0.005
+    set ln_band [expr {log(1.0 / $band)}]
+    set figures [dict create]
+    dict set figures OUT_SLEEP [measure::at $data v(out) 19.9e-6]
+    dict set figures VREF_SLEEP [measure::at $data v(vref) 19.9e-6]
+    dict set figures VREF [measure::at $data v(vref) 39.9e-6]
+    set wake [measure::settle $data v(vref) 20e-6 39.9e-6 $band]
+    dict set figures TAU_WAKE [expr {max($wake, 10e-9) / $ln_band}]
+    dict set figures RT [measure::transimpedance $data 39.9e-6 49.9e-6]
+    set read [measure::settle $data v(out) 40e-6 49.9e-6 $band]
+    dict set figures TAU_READ [expr {max($read, 10e-9) / $ln_band}]
+    dict set figures vos_tia [expr {[measure::at $data v(out) 39.9e-6] - [measure::at $data v(vref) 39.9e-6]}]
+    return $figures
+}
+
+# Core fixture: i(vy) is I_track - I_B0 - dark in WAKE and the held error in HOLD
+proc model::fixture_figures {data dark {droop_to ""}} {
+    set figures [dict create]
+    set wake [measure::average $data i(vy) 5.0e-6 5.9e-6]
+    dict set figures TRACK [expr {-($wake + $dark)}]
+    dict set figures INJ [measure::average $data i(vy) 9.5e-6 10.5e-6]
+    if {$droop_to ne ""} {
+        dict set figures DROOP [slope $data i(vy) 10e-6 $droop_to]
+    }
+    return $figures
+}
+
+# Least-squares slope over a window
+proc model::slope {data name t0 t1} {
+    lassign [measure::interval $data $t0 $t1 "slope $name"] t0 t1
+    lassign [measure::window [measure::scale_of $data] [measure::column $data $name] $t0 $t1] times values
+    set n [llength $times]
+    if {$n < 3} {
+        error "slope $name: $n points between $t0 and $t1"
+    }
+    set st 0.0; set sv 0.0; set stt 0.0; set stv 0.0
+    foreach t $times v $values {
+        set st [expr {$st + $t}]
+        set sv [expr {$sv + $v}]
+        set stt [expr {$stt + $t * $t}]
+        set stv [expr {$stv + $t * $v}]
+    }
+    set denominator [expr {$n * $stt - $st * $st}]
+    if {$denominator <= 0} {
+        error "slope $name: no spread in time"
+    }
+    return [expr {($n * $stv - $st * $sv) / $denominator}]
+}
+
+# Every block run at this corner, into a dict of the model's parameters
+proc model::parameters {folder {temperatures {}}} {
+    variable root
+    set vdd [setting SIGNOFF_VDD]
+    set vddd [setting SIGNOFF_VDDD]
+    stdcells $folder {sg13g2_buf_1}
+    set parameters [dict create]
+    set old [pwd]
+    cd $folder
+    try {
+        # op-amp alone
+        set log [spice [deck benches/offset.sp $folder block_offset {}]]
+        dict set parameters VOS [expr {[printed $log offset_signed_mv] * 1e-3}]
+
+        # transimpedance stage
+        spice [deck benches/model/tia_step.sp $folder block_tia {}]
+        set tia [tia_figures [measure::load tia_step.dat]]
+        file rename -force tia_step.dat block_tia.dat
+        foreach name {RT VREF TAU_READ TAU_WAKE OUT_SLEEP VREF_SLEEP} {
+            dict set parameters $name [dict get $tia $name]
+        }
+        dict set parameters vos_tia [dict get $tia vos_tia]
+
+        # core with the summing node held: injection at 0, 5 and 10 uA, droop over 100 us
+        foreach dark {0 5 10} {
+            set deck [deck benches/model/fixture.sp $folder block_fixture_$dark [list dark ${dark}u]]
+            if {$dark != 10} {
+                write_file $deck [string map {"tran 10n 110u" "tran 10n 12u"} [read_file $deck]]
+            }
+            spice $deck
+            set data [measure::load fixture.dat]
+            file rename -force fixture.dat block_fixture_$dark.dat
+            set figures [fixture_figures $data [expr {$dark * 1e-6}] [expr {$dark == 10 ? 108e-6 : ""}]]
+            dict set parameters INJ_$dark [dict get $figures INJ]
+            dict set parameters track_$dark [dict get $figures TRACK]
+            if {$dark == 10} {
+                dict set parameters DROOP [dict get $figures DROOP]
+                dict set parameters TRACK [dict get $figures TRACK]
+            }
+        }
+
+        # droop at the ends of the temperature range
+        foreach temperature $temperatures {
+            set name block_droop_[string map {- m} $temperature]
+            set deck [deck benches/model/fixture.sp $folder $name [list dark 10u]]
+            set text [string map [list "tran 10n" "option temp=$temperature\ntran 10n"] [read_file $deck]]
+            write_file $deck $text
+            spice $deck
+            set data [measure::load fixture.dat]
+            file rename -force fixture.dat $name.dat
+            dict set parameters droop_at_$temperature [dict get [fixture_figures $data 10e-6 108e-6] DROOP]
+        }
+    } finally {
+        cd $old
+    }
+    return $parameters
+}
+
+proc model::read_file {file} {
+    set channel [open $file r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc model::write_file {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The parameters as SystemVerilog for the model's testbenches
+proc model::svh {parameters file} {
+    variable names
+    set text "// Parameters of afe_model from block runs, written by scripts/model_runs.tcl\n"
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            error "no parameter $name"
+        }
+        set value [measure::number [dict get $parameters $name] $name]
+        append text [format "localparam real %s = %.6e;\n" $name $value]
+    }
+    write_file $file $text
+}
+
+# Icarus: compile the sources with the folder's parameters, run, return what it printed
+proc model::icarus {folder top sources {defines {}}} {
+    set image [file join $folder $top.vvp]
+    set command [list iverilog -g2012 -o $image -s $top -I $folder]
+    foreach define $defines {
+        lappend command -D$define
+    }
+    if {[catch {exec {*}$command {*}$sources 2>@1} message]} {
+        error "iverilog failed for $top: $message"
+    }
+    if {[catch {exec vvp -n $image 2>@1} text]} {
+        error "vvp failed for $top: $text"
+    }
+    write_file [file join $folder $top.log] $text
+    if {[regexp -line {^(ERROR|FATAL).*$} $text line]} {
+        error "$top: $line"
+    }
+    return $text
+}
