@@ -3,12 +3,10 @@ Design review
 
 The plan of the channel was reviewed before any circuit was drawn, and a second reading of the
 plan added one more case. Rows 1 to 12 are failing cases worked by hand from the kit's models
-and Liberty files. Rows 13 to 17 come from a second round after the first channel was built,
-which ran its netlists outside the project and read the plan for the drawn core. The same
-round found two faults in the plan of the real-number model (a locked agreement row that a
-null model also meets, and a corner-free logic bench without block runs of its own). They
-belong to the model and the logic bench, which are not built yet. The table gives the fix now
-in the design and the run that covers it. No limit of the specification was eased.
+and Liberty files. Rows 13 to 19 come from a second round after the first channel was built,
+which ran its netlists outside the project and read the plan for the drawn core, the
+real-number model and the logic bench. The table gives the fix now in the design and the run
+that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -155,3 +153,30 @@ in the design and the run that covers it. No limit of the specification was ease
        runs on the extraction.
      - ``stab_tia`` on the extracted core at every corner; the other stability benches keep the
        leaf schematics.
+   * - 18
+     - The locked agreement row cannot tell a good model from a null one. The nominal
+       transistor pedestal is only -7 to -20 nA, so a model that predicts zero pedestal meets
+       the 20 nA row at every corner. Injection fitted from the pedestal run itself would be
+       circular, and a fault in Rt moves the model and the transistors together.
+     - high
+     - Every parameter comes from a block run that is never the compared run: Rt and the read
+       time constant from a step through ``tia``, the offset from the op-amp alone, the
+       injection at 0, 5 and 10 uA from ``core`` alone with its summing node held at ``vref``,
+       and the droop from a 100 us hold. The ``model`` bench prints what a null model (zero
+       pedestal, 50 kOhm) misses by on every case, and own rows compare the model with the
+       transistors on cases no parameter was fitted to: a 10 uA read in a frame, a 50 us hold
+       and a frame right after another with the dark current stepped. Note that the locked row
+       alone still does not discriminate at nominal. Of the own rows, only the 10 uA read does:
+       the null model misses it by 140 nA at typical, 716 nA at slow and 1140 nA at fast, while on the other
+       cases it misses by 12 to 18 nA, inside 20 nA. The Rf fault is aimed at ``model_rt``,
+       the model's transimpedance from its ``tia`` run.
+     - ``model`` at every corner with its rows ``model_agreement``, ``model_read``,
+       ``model_long_hold``, ``model_dark_step`` and ``model_rt``, and the Rf half-length fault.
+   * - 19
+     - A corner-free logic bench cannot take the model's parameters from the model bench at the
+       same corner, because benches share no results.
+     - medium
+     - The logic bench makes its own block runs at typical, where its rows are, and lists the
+       parameters in its log. The droop's spread over temperature is printed by ``model`` at
+       every corner (at -20, 27 and 85 C).
+     - ``logic``, whose log lists its block runs and parameters.
