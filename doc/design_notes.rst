@@ -144,3 +144,36 @@ op-amp's output drifts down. In the CI frame at fast the ``vdd`` current falls f
 (2.4 to 5 us after READ) to 0.11 uA (7.4 to 10 us). A SLEEP-only run of each block with its
 own supply (a scratch deck, fast corner) drew 2.7 nA in all from ``vdd`` after 30 us. The row
 is met, with less margin than before, and we have left the circuit as it is.
+
+The flow's slack mixed its corners
+----------------------------------
+
+The stock flow times the slow and fast Liberty in one session, and its final report gives one
+worst slack over both with no corner named. That number cannot stand for setup at slow or for
+hold at fast. scripts/flow.tcl now times the routed block once for each corner, with only that
+corner's Liberty loaded, and the ``flow`` bench reads those two reports. The flow's mixed
+figure agreed with them (6.94 ns setup, 0.11 ns hold).
+
+Hold on the enable synchroniser
+-------------------------------
+
+After the clock tree was built, the path from the first to the second synchroniser flop had
+64 ps of hold slack at fast, inside the flow's 0.1 ns margin. The repair after the tree added
+one hold buffer, and the routed block has 0.112 ns at fast.
+
+An empty routing report
+-----------------------
+
+A clean route leaves an empty DRC report, which looks the same as a report that was never
+written. The flow reader now takes zero violations only when the router's own count for the
+final route agrees with the number of violations listed.
+
+The model's agreement printed below the limit's resolution
+----------------------------------------------------------
+
+With Rf at half its length (the circuit fault), the model and the transistors agreed on the
+pedestal to 0.26 pA, and ``signoff`` took the figure for one printed without its unit's
+prefix, so the row came out as not measured. The values are real. Injection taken from the
+core with its summing node held is within a few pA of what the whole channel shows, because the
+op-amp holds ``y`` to within its offset. The ``model`` bench now lists its agreement figures
+under ``as_printed``.
