@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias rgc_in mem mem_amp tg_sample tg opamp lshift nonoverlap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
 
-.PHONY: all netlist layout layout-picture synth check test signoff extracted sim plots clean
+.PHONY: all netlist layout layout-picture flow flow-picture synth check test signoff extracted sim plots clean
 
 # main job: build, one frame at typical, the frame plot
 all: netlist
@@ -34,6 +34,19 @@ build/layout/core.gds: layout/core.tcl
 # doc/core_layout.png, committed
 layout-picture: build/layout/core.gds
 	klayout -zz -r doc/core_layout.py
+
+# stock OpenROAD flow on the sequencer, into build/flow
+FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
+
+flow:
+	tclsh scripts/flow.tcl
+
+$(FLOW_GDS): rtl/sequencer.sv $(wildcard flow/*) scripts/flow.tcl
+	tclsh scripts/flow.tcl
+
+# doc/sequencer_routed.png, committed
+flow-picture: $(FLOW_GDS)
+	klayout -zz -r doc/sequencer_routed.py
 
 # xschem needs a writable ~/.xschem; undo in memory keeps parallel runs apart
 build/netlist/%.spice: xschem/%.sch
@@ -122,4 +135,38 @@ crossings: netlist
 		--benches "$(CROSSING_BENCHES) pedestal" --crossings "$(CROSSINGS)" --date "$(TODAY)" --revision "$(REVISION)" \
 		--command "signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner X -j $(JOBS) --out build/crossings/X/blocks, and pedestal --samples 5 into build/crossings/X/pedestal, for X in $(CROSSINGS)" \
 		--out doc/crossings.rst || status=1; \
+	exit $$status
+
+# Datasheet tables and plots from the last signoff run of both configurations,
+# into doc/datasheet_tables.rst and doc/*.png
+.PHONY: datasheet datasheet-plots pedestal-sweep
+MODELS_RUN := build/signoff/kirdarkcancel
+CORE_RUN := build/signoff/core
+datasheet: datasheet-plots
+	tclsh scripts/datasheet_tables.tcl --models $(MODELS_RUN) --core $(CORE_RUN) \
+		--run "$(RUN)" --out doc/datasheet_tables.rst
+
+datasheet-plots:
+	tclsh scripts/plot_timing.tcl $(MODELS_RUN)/spec/frame/tt/frame.dat doc/frame_timing.png
+	tclsh scripts/plot_frame.tcl $(MODELS_RUN)/spec/frame/tt/frame.dat doc/datasheet_frame.png
+	tclsh scripts/plot_settle.tcl $(MODELS_RUN) doc/settle_corners.png
+	tclsh scripts/plot_transimpedance.tcl $(MODELS_RUN) doc/transimpedance.png
+
+# pedestal against dark current on nominal devices, into doc/pedestal_sweep.rst
+# and doc/pedestal_sweep.png
+comma := ,
+SWEEP_CORNERS := tt slow fast
+SWEEP_DARKS := 0 2 4 6 8 10
+SWEEP_COMMAND = signoff sim sweeps/pedestal_sweep.toml pedestal_dark --corner $(subst $() ,$(comma),$(SWEEP_CORNERS)) \
+	--at dark=$(subst $() ,$(comma),$(SWEEP_DARKS)) -j $(JOBS) --out build/pedestal_sweep
+pedestal-sweep: netlist
+	signoff validate sweeps/pedestal_sweep.toml
+	rm -rf build/pedestal_sweep
+	@status=0; \
+	$(SWEEP_COMMAND) || status=1; \
+	tclsh scripts/pedestal_sweep_table.tcl --runs build/pedestal_sweep --corners "$(SWEEP_CORNERS)" \
+		--darks "$(SWEEP_DARKS)" --date "$(TODAY)" --revision "$(REVISION)" \
+		--command "$(strip $(SWEEP_COMMAND))" \
+		--out doc/pedestal_sweep.rst || status=1; \
+	tclsh scripts/plot_pedestal_sweep.tcl build/pedestal_sweep doc/pedestal_sweep.png || status=1; \
 	exit $$status

@@ -1,0 +1,347 @@
+kirdarkcancel datasheet
+=======================
+
+kirdarkcancel is a duty-cycled readout channel for one photodiode on IHP SG13G2. Each frame it
+samples the pixel's dark current into a dynamic current memory and subtracts it in place, so
+only the signal reaches a 50 kOhm transimpedance stage. The photodiode carries 0 to 20 uA of
+signal on up to 10 uA of dark current, and the output reads 1.0 V above ``vref`` at full scale.
+
+One sg13_hv PMOS on a 2 pF cap_cmim both samples the dark current and returns it, so its own
+mismatch drops out. What remains is the sample switch's charge injection, hold droop, the
+op-amp's offset and the finite output resistance at the memory node. A beta-multiplier bias, a
+regulated-cascode input stage, a two-stage Miller op-amp with rppd feedback, cross-coupled level
+shifters and a SystemVerilog sequencer on sg13g2_stdcell complete the channel. Every analog
+device is sg13_hv at 3.0 to 3.6 V, and the sequencer runs at 1.08 to 1.32 V.
+
+Block diagram
+-------------
+
+The photocurrent leaves ``in``. The memory PMOS M1 supplies that current from ``vdd`` through its
+regulated cascode into ``x``, and the NMOS cascode MC of the input stage carries it on to ``in``.
+During a read the transimpedance stage supplies only the difference, so ``out`` rises above
+``vref`` by Rt times the signal.
+
+::
+
+                   vdd ──────────────┬──────────────────────────┐
+                     cap_cmim 2 pF   │ M1 memory PMOS           │ bias: beta multiplier,
+          vbp_track ──S0──┬── g ─────┤                          │ start-up, power-down,
+                          │          d1 ──[mem_amp]── gc        │ vref, vbp_track
+                          │          │ M2 regulated cascode     │
+                          └───S1─────x ───S2── y ──(-)\         │
+                                     │           vref─(+) op-amp ├── out   (load 5 pF)
+                                     │           y ── Rf 50k rppd ∥ Cf ── out
+                             MC ─────┤ gate from booster (rgc_in)
+                                     in ── photodiode (2 pF, current to vss)
+                                     │  standing sink I_B0 10 uA, sleep clamp to vss
+    sequencer (1.2 V logic) ── pwr_on, sample, hold ── level shifters ── S0 S1 S2, enables
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Level
+     - Use
+   * - ``vdd``
+     - supply
+     - analog
+     - 3.0 to 3.6 V
+     - analog supply of the bias, core, op-amp and phase driver
+   * - ``vddd``
+     - supply
+     - logic
+     - 1.08 to 1.32 V
+     - sequencer and the low side of the level shifters
+   * - ``vss``
+     - supply
+     - both
+     - 0 V
+     - ground and substrate
+   * - ``in``
+     - input
+     - analog
+     - near 0.7 V
+     - photodiode cathode, the photocurrent leaves this node
+   * - ``out``
+     - output
+     - analog
+     - ``vref`` to ``vref`` + 1.1 V
+     - ``vref`` + Rt times the signal current, into up to 5 pF, valid while ``valid`` is high
+   * - ``vref``
+     - output
+     - analog
+     - 1.35 V (slow) to 1.67 V (fast)
+     - the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by
+       1.5 pF to ``vdd`` inside
+   * - ``clk``
+     - input
+     - logic
+     - ``vddd``
+     - 2 MHz clock, free-running
+   * - ``rst_n``
+     - input
+     - logic
+     - ``vddd``
+     - asynchronous reset, active low
+   * - ``en``
+     - input
+     - logic
+     - ``vddd``
+     - a rising edge starts a frame, and frames follow back to back while it stays high
+   * - ``valid``
+     - output
+     - logic
+     - ``vddd``
+     - high during READ, when ``out`` holds the signal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Least
+     - Typical
+     - Greatest
+     - Unit
+   * - Analog supply ``vdd``
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply ``vddd``
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock ``clk``
+     -
+     - 2
+     -
+     - MHz
+   * - Signal current
+     - 0
+     -
+     - 20
+     - uA
+   * - Dark current
+     - 0
+     -
+     - 10
+     - uA
+   * - Photodiode capacitance
+     -
+     - 2
+     -
+     - pF
+   * - Load on ``out``
+     -
+     -
+     - 5
+     - pF
+
+Every figure below is taken at one of three corners, which pair the process with the ends of
+both supply ranges and of the temperature range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - ``vdd`` (V)
+     - ``vddd`` (V)
+     - Temperature (C)
+   * - tt
+     - tt
+     - typical
+     - 3.3
+     - 1.2
+     - 27
+   * - slow
+     - ss
+     - wcs
+     - 3.0
+     - 1.08
+     - -20
+   * - fast
+     - ff
+     - bcs
+     - 3.6
+     - 1.32
+     - 85
+
+Frame timing
+------------
+
+A rising edge of ``en`` starts one frame. ``en`` is synchronised by two flip-flops on the
+free-running clock, and every other flip-flop of the sequencer sits behind a kit clock gate that
+is off in SLEEP. ``pwr_on`` is ``en`` or any state but SLEEP, so the analog part wakes at the enable
+edge itself and the logic only counts the WAKE cycles. A frame always runs to its end. With
+``en`` still high at the end of READ the next frame starts at SAMPLE, so frames can run back to
+back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Cycles at 2 MHz
+     - S0 track
+     - S1 sample
+     - S2 read
+     - ``sample``
+     - ``hold``
+     - ``valid``
+     - ``out``
+   * - SLEEP
+     - until ``en`` rises
+     - on
+     - off
+     - on
+     - 0
+     - 0
+     - 0
+     - not driven
+   * - WAKE
+     - 10 after synchronisation (5 us)
+     - on
+     - off
+     - on
+     - 0
+     - 0
+     - 0
+     - ``vref`` + Rt times the whole photocurrent
+   * - SAMPLE
+     - 4 (2 us)
+     - off
+     - on
+     - off
+     - 1
+     - 1
+     - 0
+     - ``vref``
+   * - HOLD
+     - 20 (10 us)
+     - off
+     - off
+     - on
+     - 0
+     - 1
+     - 0
+     - ``vref`` + Rt times the signal
+   * - READ
+     - 8 (4 us)
+     - off
+     - off
+     - on
+     - 0
+     - 1
+     - 1
+     - ``vref`` + Rt times the signal
+
+In WAKE the memory gate sits on ``vbp_track``, a replica that makes M1 source exactly the standing
+current, so ``out`` follows the whole photocurrent and the dark level can be read there. HOLD and
+READ share one analog configuration, so ``x`` never floats while light may arrive, and READ only
+raises ``valid``. The phase driver closes S1 only after S0 and S2 have opened, and S0 or S2 only
+after S1 has opened. In SLEEP the input clamp holds ``in`` at ``vss``, and until ``vddd`` is present
+the phase driver keeps the SLEEP configuration.
+
+.. figure:: frame_timing.png
+   :alt: en, pwr_on, sample, hold and valid through one frame
+
+   One frame at tt, with the states marked, from the ``frame`` bench of the |run|. The
+   sequencer is simulated as its synthesised kit cells, the core as its extraction and the other
+   blocks as schematics. Enable rises at 2.1 us and falls at 4.1 us.
+
+.. figure:: datasheet_frame.png
+   :alt: out and vref, and the sequencer outputs, through one frame at tt
+
+   ``out`` and ``vref`` through the same frame of the |run|, drawn by scripts/plot_frame.tcl,
+   with 10 uA of dark current throughout and 10 uA of signal from 14 us, inside HOLD. ``out`` reads the signal in READ and drifts once the frame
+   has ended.
+
+Outputs in SLEEP
+----------------
+
+In SLEEP the op-amp and the bias are off, so neither ``out`` nor ``vref`` is driven. With its
+5 uA sink off, ``vref`` is pulled towards ``vdd`` through the replica diode and its rppd level
+shift, while ``out`` drifts down from its last read. The table Outputs in SLEEP below gives both levels at the
+end of each frame run, about 14 us after READ. A converter must take ``out`` and ``vref`` only
+while ``valid`` is high. The specification sets no level for them in SLEEP.
+
+.. include:: datasheet_tables.rst
+
+Read settling
+-------------
+
+.. figure:: settle_corners.png
+   :alt: out as a fraction of a 20 uA step after the HOLD edge at tt, slow and fast
+
+   Read settling at tt, slow and fast from the ``settle`` bench of the |run|, on the extracted
+   core with the other blocks as schematics. A 20 uA step arrives at the HOLD edge after 10 uA of
+   dark current has been sampled. The lower plot shows the 0.5% band of the row.
+
+Transimpedance
+--------------
+
+The transimpedance follows the rppd feedback resistor, which is 8 to 9% high at slow (wcs and
+-20 C) and about 10% low at fast (bcs and 85 C). Mismatch adds a spread of about 0.5 kOhm at each
+corner.
+
+.. figure:: transimpedance.png
+   :alt: transimpedance of every pedestal sample at tt, slow and fast
+
+   Transimpedance of each of the 10 mismatch samples of the ``pedestal`` bench at each corner,
+   from the 10 uA step after the read, in the |run|. Extracted core, other blocks as schematics.
+
+Pedestal against dark current
+-----------------------------
+
+The residual pedestal depends little on the dark current that was sampled. On nominal devices
+it moves by less than 1 nA over 0 to 10 uA of dark current at tt and slow, and by about 5 nA at
+fast, where it is largest with no dark current at all (19.8 nA). The sweep is run outside CI,
+and its table and run are kept in the record Pedestal against dark current.
+
+.. figure:: pedestal_sweep.png
+   :alt: signed pedestal against dark current from 0 to 10 uA at tt, slow and fast
+
+   Signed pedestal after a 10 us hold at zero signal against the dark current sampled, at tt,
+   slow and fast on nominal devices, from ``make pedestal-sweep`` on the working tree of revision
+   b6c6385 on 2026-12-23. Extracted core, other blocks as schematics. The specification's limit
+   is 200 nA in magnitude.
+
+Layout
+------
+
+The drawn core holds the input stage, the memory transistor with its cascode and hold
+capacitor, the memory amplifier and the switches S0, S1 and S2. It covers 15,523 um2 (141.7 by
+109.6 um) and passes the kit's DRC deck and LVS in the core's own sign-off configuration. The
+bias, the op-amp with Rf and Cf, and the phase driver are not drawn yet. Their area is estimated
+in the table Estimated area of the channel above.
+
+.. figure:: core_layout.png
+   :alt: layout of the drawn core
+
+   The drawn core as ``make layout-picture`` draws it from the layout that ``make layout``
+   builds: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter
+   and booster capacitors above.
+
+The sequencer goes through the kit's stock OpenROAD flow, which places and routes it as a
+block of its own.
+
+.. figure:: sequencer_routed.png
+   :alt: the routed sequencer
+
+   The sequencer routed by the stock OpenROAD flow (``make flow``), drawn by
+   ``make flow-picture`` from the flow's final GDS.

@@ -1,0 +1,4 @@
+include = "tests/cases/datasheet/core_limits.toml"
+
+[library]
+cells = ["core"]
