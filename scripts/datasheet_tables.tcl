@@ -417,6 +417,37 @@ proc datasheet::transimpedance_lines {root} {
     return $lines
 }
 
+# Parameters of the real-number model and its comparison, from the model bench's
+# log, a line for each figure and a column for each corner
+proc datasheet::model_lines {root} {
+    variable corners
+    set figures {
+        rt_kohm 2 {Rt (kOhm)}
+        vos_mv 3 {Op-amp offset (mV)}
+        track_na 0 {I_B0 less I_track in WAKE (nA)}
+        inj_0_na 1 {Injection error at 0 uA dark (nA)}
+        inj_5_na 1 {Injection error at 5 uA dark (nA)}
+        inj_10_na 1 {Injection error at 10 uA dark (nA)}
+        droop_na 2 {Droop in 100 us at the corner (nA)}
+        droop_spread_na 2 {Droop spread over -20 to 85 C (nA)}
+        tau_read_us 3 {Read time constant (us)}
+        pedestal_model_na 2 {Pedestal, model (nA)}
+        pedestal_transistor_na 2 {Pedestal, transistors (nA)}
+        agree_na 3 {Agreement (nA)}
+        null_miss_na 1 {Null model misses by (nA)}
+    }
+    set names [lmap {name digits label} $figures {set name}]
+    set values [dict create]
+    foreach corner $corners {
+        dict set values $corner [run_figures [corner_folder $root model $corner] $names command.log]
+    }
+    set lines {}
+    foreach {name digits label} $figures {
+        lappend lines [list $label {*}[lmap corner $corners {format %.${digits}f [dict get $values $corner $name]}]]
+    }
+    return $lines
+}
+
 # Active power and power-down current from the frame runs
 proc datasheet::power_lines {root} {
     variable corners
@@ -663,6 +694,7 @@ proc datasheet::document {options} {
         ", core configuration"]
     set rt_lines [transimpedance_lines $models]
     set power [power_lines $models]
+    set model [model_lines $models]
     set sleep [sleep_lines $models]
     lassign [noise_lines $models] noise_totals noise_parts
     set report [file join $core report.json]
@@ -732,6 +764,17 @@ proc datasheet::document {options} {
     append text "the blocks is not included.\n\n"
     append text [records::list_table {Block Devices {Footprint (um2)} {Area (um2)} Basis} $area_rows]
     append text "\n\nThe whole channel comes to about [format %.0f [expr {round($total / 100.0) * 100}]] um2 by this estimate.\n"
+    append text "\n"
+    append text "Real-number model\n~~~~~~~~~~~~~~~~~\n\n"
+    append text "The model bench takes every parameter from block runs at each corner: Rt and the read time\n"
+    append text "constant from a step through the transimpedance stage, the offset from the op-amp alone, the\n"
+    append text "standing-current difference in WAKE (I_B0 less I_track) and the injection error at 0, 5 and\n"
+    append text "10 uA of dark current from the core alone with its summing node held at vref, and the droop\n"
+    append text "over a 100 us hold, also at -20 and 85 C for its spread. The model's pedestal is then compared\n"
+    append text "with the transistors' on the same frames. A null model (zero pedestal, nominal Rt) misses the\n"
+    append text "transistor pedestal by the last column.\n\n"
+    append text [records::list_table [list Figure {*}$corners] $model]
+    append text "\n\n"
     return $text
 }
 

@@ -81,6 +81,19 @@ proc run_folder {name values table} {
     return $folder
 }
 
+# What the model bench prints, with a pedestal that differs at each corner
+proc model_log {corner} {
+    set pedestal [dict get {tt -14.27 slow -11.62 fast -14.65} $corner]
+    set text ""
+    foreach {name value} [list rt_kohm 49.38 vos_mv 0.0271 track_na 757.04 inj_0_na 15.64 inj_5_na 15.77 \
+        inj_10_na 14.82 tau_read_us 0.194 droop_na -0.0039 droop_spread_na 1.076 \
+        pedestal_model_na [expr {$pedestal + 0.01}] pedestal_transistor_na $pedestal agree_na 0.01 \
+        null_miss_na [expr {abs($pedestal)}]] {
+        append text "$name = $value\n"
+    }
+    return $text
+}
+
 # The models run with the pedestal, frame and noise figures in place
 proc models_run {name} {
     set folder [run_folder $name values.csv table.md]
@@ -101,6 +114,7 @@ proc models_run {name} {
         write [file join $noise run.log] "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nread_noise_na = $read\nktc_noise_na = $ktc\nnoise_na = $total\n"
         write [file join $noise post.log] "output_noise_uv = 456.35\ntop_share_pct = 27.5\nbias_share_pct = 88.46\n"
         file copy -force [file join $::cases noise_contributors.txt] $noise
+        write [file join $folder spec model $corner command.log] [model_log $corner]
     }
     return $folder
 }
@@ -326,7 +340,21 @@ case script_writes {
     lassign [run_tclsh scripts/datasheet_tables.tcl --models $models --core $core \
         --config $cases/config.toml --core-config $cases/core.toml --run "test run" --out $out] status output
     expect_equal status $status 0
-    expect_equal "table count" [llength [rst_tables $out]] 7
+    expect_equal "table count" [llength [rst_tables $out]] 8
+}
+
+case model_parameters {
+    set rows [rows_by_first [lindex [tables_of $models $core] end]]
+    expect_equal rt [dict get $rows {Rt (kOhm)}] {49.38 49.38 49.38}
+    expect_equal transistors [dict get $rows {Pedestal, transistors (nA)}] {-14.27 -11.62 -14.65}
+    expect_equal model [dict get $rows {Pedestal, model (nA)}] {-14.26 -11.61 -14.64}
+    expect_equal null [dict get $rows {Null model misses by (nA)}] {14.3 11.6 14.7}
+}
+
+case model_figure_missing {
+    set folder [models_run model_missing]
+    write [file join $folder spec model slow command.log] [string map {"agree_na = 0.01\n" ""} [model_log slow]]
+    expect_refused {no agree_na} "accepted a model log without its agreement" {tables_of $folder $core}
 }
 
 # Footprints: core 7.28 + 125.44 + 2.87, drawn at twice that; bias 18 + 17.64;
