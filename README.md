@@ -113,9 +113,10 @@ packages; `.ci/run` installs any that are missing.
 | ngspice 45 | every circuit simulation |
 | xschem | netlists the leaf cells into build/netlist |
 | Yosys (with read_slang) | synthesises the sequencer to sg13g2_stdcell |
-| Icarus Verilog | the sequencer testbench |
+| Icarus Verilog | the sequencer testbench, the real-number model in the `model` and `logic` benches, the reset test |
+| OpenROAD flow scripts (`$FLOW_HOME`, default /opt/orfs/flow) with OpenROAD | the stock flow that places and routes the sequencer for the `flow` bench; not a Debian package, so `.ci/run` stops if it is missing |
 | tclsh and tcllib | the measurements, the netlist writer and the tests |
-| gnuplot | the frame plot of `make` |
+| gnuplot | the frame plot of `make` and the datasheet's plots |
 | Magic | draws the core from layout/core.tcl into build/layout/core.gds; `signoff` extracts it |
 | Netgen and KLayout | LVS and the kit's DRC deck inside `signoff`; KLayout also draws doc/core_layout.png |
 
@@ -138,6 +139,9 @@ Records too long for CI are make targets whose results are committed in doc/:
 | `make crossings JOBS=8` | each block's shortest bench at seven corner crossings, the pedestal with 5 samples | doc/crossings.rst |
 | `make extracted` | pedestal and settling on the schematic core, beside the last sign-off run on the extracted core | doc/extracted.rst |
 | `make layout-picture` | a picture of build/layout/core.gds | doc/core_layout.png |
+| `make pedestal-sweep JOBS=3` | the pedestal against dark current, 0 to 10 uA, at each corner on nominal devices | doc/pedestal_sweep.rst, doc/pedestal_sweep.png |
+| `make datasheet` | the datasheet's tables and plots from the last sign-off run of both configurations | doc/datasheet_tables.rst and its plots |
+| `make flow`, `make flow-picture` | the stock OpenROAD flow on the sequencer into build/flow, and a picture of the routed block | doc/sequencer_routed.png |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
 signoff/pending, which CI prints.
@@ -151,6 +155,9 @@ signoff/pending, which CI prints.
 | layout | core.tcl, the Magic script that draws the core |
 | crossings | the configuration of the corner crossings, run outside CI |
 | rtl | the sequencer |
+| model | the real-number model of the analog channel and its Icarus testbenches |
+| flow | the stock OpenROAD flow's configuration and constraints for the sequencer |
+| sweeps | the configuration of the pedestal against dark current, run outside CI |
 | benches | ngspice decks and the Tcl scripts that take their figures |
 | scripts | synthesis, the SPICE netlist writer, the measurement library, plots |
 | signoff | the two sign-off configurations, their locked limits and the pending list |
