@@ -177,3 +177,13 @@ prefix, so the row came out as not measured. The values are real. Injection take
 core with its summing node held is within a few pA of what the whole channel shows, because the
 op-amp holds ``y`` to within its offset. The ``model`` bench now lists its agreement figures
 under ``as_printed``.
+
+The reset test on the RTL is the weaker one
+-------------------------------------------
+
+In Icarus the RTL's ``case`` default sends an unknown state to SLEEP at the first clock edge,
+so the RTL run of ``reset_unknown`` cannot show a flop that lacks its reset. The gate netlist
+keeps the unknown, and a trial with the reset taken off ``valid`` gave 406 unknown outputs
+there with ``en`` low and 11 with ``en`` high. That trial was a scratch copy, not a kept fault.
+The ``logic`` bench runs the reset test on both netlists, and the gate netlist is the one that
+can catch such a slip.
