@@ -428,7 +428,7 @@ proc datasheet::model_lines {root} {
         inj_0_na 1 {Injection error at 0 uA dark (nA)}
         inj_5_na 1 {Injection error at 5 uA dark (nA)}
         inj_10_na 1 {Injection error at 10 uA dark (nA)}
-        droop_na 2 {Droop in 100 us at the corner (nA)}
+        droop_na 3 {Droop in 100 us at the corner (nA)}
         droop_spread_na 2 {Droop spread over -20 to 85 C (nA)}
         tau_read_us 3 {Read time constant (us)}
         pedestal_model_na 2 {Pedestal, model (nA)}

@@ -1,4 +1,5 @@
-# Wall time of every simulation run under a sign-off folder, from its deck and log times
+# Wall time of every simulation run under a sign-off folder, from the times of its deck or
+# command line and of its log
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh scripts/run_times.tcl FOLDER"
     exit 2
@@ -11,15 +12,18 @@ proc runs {folder} {
         if {[file isdirectory $entry]} {
             lappend found {*}[runs $entry]
         } elseif {[file tail $entry] eq "run.log" && [file exists [file join $folder run.sp]]} {
-            lappend found $folder
+            lappend found [list $folder run.sp run.log]
+        } elseif {[file tail $entry] eq "command.log" && [file exists [file join $folder command.log.cmd]]} {
+            lappend found [list $folder command.log.cmd command.log]
         }
     }
     return $found
 }
 
 set rows {}
-foreach folder [runs $top] {
-    set seconds [expr {[file mtime [file join $folder run.log]] - [file mtime [file join $folder run.sp]]}]
+foreach run [runs $top] {
+    lassign $run folder start end
+    set seconds [expr {[file mtime [file join $folder $end]] - [file mtime [file join $folder $start]]}]
     lappend rows [list [string range $folder [string length $top]+1 end] $seconds]
 }
 if {[llength $rows] == 0} {

@@ -24,19 +24,22 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 
 ## Results
 
-Figures below are copied from the tables that `signoff run` wrote
-(build/signoff/kirdarkcancel/spec/table.md and build/signoff/core/spec/table.md) when `.ci/run`
-ran on a clean clone of revision 900115b on 2026-12-23. That CI run took 11 minutes 21 seconds
-on 8 cores. A later clean-clone run of revision 3b96c08, after the measurement scripts shared
-their transimpedance step, wrote the same two tables to the last digit. The core is drawn (see below). Every bench that instantiates it simulates Magic's
-extraction of that layout, with the other blocks as xschem schematics carrying estimated wire
-loads. Those benches are pedestal, inl, wake, settle, inmove, frame, stab_tia, droop, phases and
-overload. The benches that open a loop inside the core (stab_in, stab_mem, stab_sample, noise),
-offset and startup run on schematics only. Note that `signoff` prints "met on the schematic"
-for every row of the models configuration, because some blocks stay schematic there. Only the
-core's own configuration labels its row extracted. Rows with mismatch ran 10 fixed-seed
-samples at each corner. Rows marked not measured belong to parts that are not built yet and
-are listed in signoff/pending.
+Both configurations end **SIGNOFF PASS**. The figures below are copied from the tables that
+`signoff run` wrote (build/signoff/kirdarkcancel/spec/table.md and
+build/signoff/core/spec/table.md) when `.ci/run` ran on a clean clone of revision 7eb8eaf on
+2026-12-23, with an empty HOME. That CI run took 15 minutes 47 seconds on 8 cores and exited 0.
+The full datasheet, with every row at each corner, the model's parameters, power, noise and area,
+is [doc/datasheet.rst](doc/datasheet.rst). Its tables were written by scripts/datasheet_tables.tcl
+from the same run.
+
+The core is drawn. Every bench that instantiates it simulates Magic's extraction of that layout,
+with the other blocks as xschem schematics carrying estimated wire loads. Those benches are
+pedestal, inl, wake, settle, inmove, frame, stab_tia, droop, phases, overload and the
+transistor runs of `model`. The benches that open a loop inside the core (stab_in, stab_mem,
+stab_sample, noise), offset and startup run on schematics only. Note that `signoff` prints "met
+on the schematic" for every row of the models configuration, because some blocks stay schematic
+there. Only the core's own configuration labels its row extracted. Rows with mismatch ran 10
+fixed-seed samples at each corner.
 
 | Row | Limit | Worst | Unit | Where | Netlist of the core | Status |
 |---|---|---|---|---|---|---|
@@ -58,30 +61,46 @@ are listed in signoff/pending.
 | Memory loop phase margin while sampling | at least 60 | 87.3 | deg | fast | schematic | met |
 | Bias start-up from the enable edge | at most 2 | 0.250 | us | slow | no core | met |
 | Bias start-up on a 100 us supply ramp | at most 2 | 0 | us | every corner | no core | met |
+| Model against transistors on residual pedestal | at most 20 | 0.029 | nA | fast | model against extracted | met |
+| Sequencer bench with the model, failures (1,201 frames on the RTL and on the gates) | at most 0 | 0 | | tt | model | met |
+| Reset test in Icarus, unknown outputs after reset | at most 0 | 0 | | tt | RTL and gates | met |
+| Stock OpenROAD flow, routing violations | at most 0 | 0 | | | routed sequencer | met |
+| Setup slack at slow, 5% derate | at least 0 | 6.94 | ns | | routed sequencer | met |
+| Hold slack at fast, 5% derate | at least 0 | 0.112 | ns | | routed sequencer | met |
 | Least break-before-make gap (own row) | at least 1 | 1.69 | ns | tt | extracted | met |
 | Greatest break-before-make gap (own row) | at most 5 | 1.83 | ns | slow | extracted | met |
 | Time with S1 and S2 both closed, from vdd without vddd (own row) | at most 0 | 0 | ns | every corner | extracted | met |
 | Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 14.7 | nA | fast | extracted | met |
 | Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.677 | mV | fast | no core | met |
-| Model against transistors on residual pedestal | at most 20 | | nA | | | not measured |
-| Sequencer bench with the model, failures | at most 0 | | | | | not measured |
-| Reset test in Icarus, unknown outputs | at most 0 | | | | | not measured |
-| Stock OpenROAD flow: routing violations, setup slack at slow, hold slack at fast | 0, at least 0, at least 0 | | | | | not measured |
+| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.564 | nA | slow | model against extracted | met |
+| Model against transistors, 50 us hold (own row) | at most 20 | 0.029 | nA | fast | model against extracted | met |
+| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.101 | nA | fast | model against extracted | met |
+| Model's transimpedance from the tia block run (own row) | 42.5 to 57.5 | 44.9 | kOhm | fast | no core | met |
+
+The transistor pedestal at nominal is only -11.6 to -14.7 nA, so a null model that predicts zero
+would also meet the 20 nA agreement row. The `model` bench prints what such a model misses by.
+Of the own rows, the 10 uA read tells the two apart: the null model misses it by 140 nA at
+typical, 716 nA at slow and 1,140 nA at fast. These figures come from `model` runs of the same
+revision outside CI, at one corner each.
+
+Four planted faults run in CI, and each is caught: the bias start-up slip (`bias_startup_ramp`),
+Rf drawn at half its length (`model_rt`, 22.5 to 27.0 kOhm over the corners), the HOLD count one cycle short
+(`logic_bench`, 2,452 failures) and the S1 gate via missing in the core's layout (LVS).
 
 The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
-(`signoff run signoff/core.toml`, SIGNOFF PASS). It covers 15,523 um2 (141.7 x 109.6 um), and
-its extracted wiring adds 219 fF. The planted S1 gate-via slip in its layout script is caught
-by LVS. Pedestal and settling with the core as schematic and as extraction are compared in
+(`signoff run signoff/core.toml`). It covers 15,523 um2 (141.7 x 109.6 um), and its extracted
+wiring adds 219 fF. The sequencer, placed and routed by the stock flow, has a 62.4 x 60.5 um
+core. Pedestal and settling with the core as schematic and as extraction are compared in
 doc/extracted.rst, from the same CI run. Records outside CI are in doc/mismatch.rst (100
-mismatch samples at each corner, worst 48.6 nA at fast) and doc/crossings.rst (seven corner
-crossings, every row met).
+mismatch samples at each corner, worst 48.6 nA at fast), doc/crossings.rst (seven corner
+crossings, every row met) and doc/pedestal_sweep.rst (the pedestal against dark current).
 
 ![The drawn core: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter and booster capacitors above](doc/core_layout.png)
 
-One frame at typical from the `frame` bench of the clean-clone run of revision fd818ad, with the
-first op-amp and the core as schematic, drawn by scripts/plot_frame.tcl:
+One frame at typical from the `frame` bench of the same CI run, with the core extracted, drawn by
+scripts/plot_frame.tcl:
 
-![out, vref and the sequencer outputs through one frame at typical](doc/frame_tt.png)
+![out, vref and the sequencer outputs through one frame at typical](doc/datasheet_frame.png)
 
 ## Ports
 
