@@ -313,6 +313,13 @@ it moves by less than 1 nA over 0 to 10 uA of dark current at tt and slow, and b
 fast, where it is largest with no dark current at all (19.8 nA). The sweep is run outside CI,
 and its table and run are kept in the record Pedestal against dark current.
 
+The sweep also checks the real-number model on dark currents it was not compared at. The model
+predicts the pedestal as the op-amp's offset over Rt less the injection error, which the
+``model`` bench takes from the core alone at 0, 5 and 10 uA. In the CI run that gives -15.1,
+-15.2 and -14.3 nA at tt and -19.9, -17.9 and -14.8 nA at fast, against -15.1, about -15.2 and
+-14.3 nA and -19.8, about -17.8 and -14.7 nA in the sweep (the values at 5 uA lie between the
+sweep's 4 and 6 uA points).
+
 .. figure:: pedestal_sweep.png
    :alt: signed pedestal against dark current from 0 to 10 uA at tt, slow and fast
 
