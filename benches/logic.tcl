@@ -31,19 +31,12 @@ dict for {name value} $parameters {
 }
 
 # Frames and resets on each netlist
-# Each run has its own folder, since model::icarus names its image after the top module.
 set frame_logs {}
 set reset_logs {}
 foreach {label netlist} $netlists {
-    set run [file join $folder frames_$label]
-    file mkdir $run
-    file copy -force $include $run
-    lappend frame_logs $label [model::icarus $run logic_tb [list $model $testbench $netlist {*}$kit] [list FRAMES=$planned]]
-
+    lappend frame_logs $label [model::icarus $folder frames_$label logic_tb [list $model $testbench $netlist {*}$kit] [list FRAMES=$planned]]
     foreach level {0 1} {
-        set run [file join $folder reset_${label}_en$level]
-        file mkdir $run
-        lappend reset_logs $label [model::icarus $run reset_tb [list $reset_testbench $netlist {*}$kit] [list EN_LEVEL=$level]]
+        lappend reset_logs $label [model::icarus $folder reset_${label}_en$level reset_tb [list $reset_testbench $netlist {*}$kit] [list EN_LEVEL=$level]]
     }
 }
 

@@ -18,14 +18,10 @@ set parameters [model::parameters $folder $temperatures]
 model::svh $parameters [file join $folder model_params.svh]
 
 set sources [list [file join $model::root model afe_model.sv] [file join $model::root model frames_tb.sv]]
-set printed [model::icarus $folder frames_tb $sources]
+set printed [model::icarus $folder frames_tb frames_tb $sources]
 
-set old [pwd]
-cd $folder
-model::spice [model::deck benches/model/frames.sp $folder frames {}]
-cd $old
-
-set result [compare::frames $printed [measure::load [file join $folder frames.dat]] $parameters]
+set frames [model::waves benches/model/frames.sp $folder frames frames.dat {}]
+set result [compare::frames $printed $frames $parameters]
 
 # parameters, then the comparison
 foreach {name value} [compare::parameter_lines $parameters $corner_temperature] {

@@ -1,6 +1,7 @@
 # Block runs for the real-number model, and the model itself in Icarus
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] sim_records.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -15,13 +16,18 @@ proc model::setting {name} {
     return $::env($name)
 }
 
-# A deck from one of the project's, with the corner's models and the cells in front
-proc model::deck {template folder name parameters} {
+# A deck from one of the project's, with the corner's models and the cells in front.
+# Edits are "from to" pairs of the deck's own text, each of which must be there.
+proc model::deck {template folder name parameters {edits {}}} {
     variable root
-    set source [file join $root $template]
-    set channel [open $source r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [records::read_text [file join $root $template]] \n]
+    set body [join [lrange $lines 1 end] \n]
+    foreach {from to} $edits {
+        if {[string first $from $body] < 0} {
+            error "$template has no \"$from\" to edit"
+        }
+    }
+    set body [string map $edits $body]
 
     set text "[lindex $lines 0]\n"
     append text ".include [setting SIGNOFF_HEADER]\n"
@@ -33,7 +39,7 @@ proc model::deck {template folder name parameters} {
     foreach {key value} $parameters {
         append text ".param $key=$value\n"
     }
-    foreach line [lrange $lines 1 end] {
+    foreach line [split $body \n] {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
             set line ".include [file join $root $path]"
         }
@@ -41,23 +47,14 @@ proc model::deck {template folder name parameters} {
     }
 
     set deck [file join $folder $name.sp]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    records::write_file $deck $text
     return $deck
 }
 
 # Kit cells that the fixtures use and the cells' netlist may lack
 proc model::stdcells {folder cells} {
-    set netlist [setting SIGNOFF_NETLIST]
-    set channel [open $netlist r]
-    set have [read $channel]
-    close $channel
-
-    set kit [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-    set channel [open $kit r]
-    set library [read $channel]
-    close $channel
+    set have [records::read_text [setting SIGNOFF_NETLIST]]
+    set library [records::read_text [file join [setting PDK_ROOT] ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]]
 
     set text "* kit cells the fixtures need, copied at run time from the kit's netlist\n"
     foreach cell $cells {
@@ -69,21 +66,23 @@ proc model::stdcells {folder cells} {
         }
         append text "$body\n"
     }
-    set channel [open [file join $folder stdcells.spice] w]
-    puts -nonewline $channel $text
-    close $channel
+    records::write_file [file join $folder stdcells.spice] $text
 }
 
-# ngspice in batch, one thread; any error voids the run
+# ngspice in batch in the deck's folder, one thread; any error voids the run
 proc model::spice {deck} {
-    set folder [file dirname $deck]
+    set deck [file normalize $deck]
     set log [file rootname $deck].log
-    set status [catch {exec ngspice -b [file tail $deck] << "" > $log 2>@1} message]
-    if {[catch {set channel [open $log r]} problem]} {
-        error "ngspice wrote no log for $deck: $problem"
+    set old [pwd]
+    cd [file dirname $deck]
+    try {
+        set status [catch {exec ngspice -b [file tail $deck] << "" > $log 2>@1} message]
+    } finally {
+        cd $old
     }
-    set text [read $channel]
-    close $channel
+    if {[catch {records::read_text $log} text]} {
+        error "ngspice wrote no log for $deck: $text"
+    }
     if {$status} {
         error "ngspice failed on $deck: $message"
     }
@@ -154,75 +153,55 @@ proc model::slope {data name t0 t1} {
     return [expr {($n * $stv - $st * $sv) / $denominator}]
 }
 
+# One run of a deck whose wrdata file takes the run's name, and its waveforms
+proc model::waves {template folder name output parameters {edits {}}} {
+    lappend edits "wrdata $output" "wrdata $name.dat"
+    spice [deck $template $folder $name $parameters $edits]
+    return [measure::load [file join $folder $name.dat]]
+}
+
 # Every block run at this corner, into a dict of the model's parameters
 proc model::parameters {folder {temperatures {}}} {
-    variable root
-    set vdd [setting SIGNOFF_VDD]
-    set vddd [setting SIGNOFF_VDDD]
     stdcells $folder {sg13g2_buf_1}
     set parameters [dict create]
-    set old [pwd]
-    cd $folder
-    try {
-        # op-amp alone
-        set log [spice [deck benches/offset.sp $folder block_offset {}]]
-        dict set parameters VOS [expr {[printed $log offset_signed_mv] * 1e-3}]
 
-        # transimpedance stage
-        spice [deck benches/model/tia_step.sp $folder block_tia {}]
-        set tia [tia_figures [measure::load tia_step.dat]]
-        file rename -force tia_step.dat block_tia.dat
-        foreach name {RT VREF TAU_READ TAU_WAKE OUT_SLEEP VREF_SLEEP} {
-            dict set parameters $name [dict get $tia $name]
-        }
-        dict set parameters vos_tia [dict get $tia vos_tia]
+    # op-amp alone
+    set log [spice [deck benches/offset.sp $folder block_offset {}]]
+    dict set parameters VOS [expr {[printed $log offset_signed_mv] * 1e-3}]
 
-        # core with the summing node held: injection at 0, 5 and 10 uA, droop over 100 us
-        foreach dark {0 5 10} {
-            set deck [deck benches/model/fixture.sp $folder block_fixture_$dark [list dark ${dark}u]]
-            if {$dark != 10} {
-                write_file $deck [string map {"tran 10n 110u" "tran 10n 12u"} [read_file $deck]]
-            }
-            spice $deck
-            set data [measure::load fixture.dat]
-            file rename -force fixture.dat block_fixture_$dark.dat
-            set figures [fixture_figures $data [expr {$dark * 1e-6}] [expr {$dark == 10 ? 108e-6 : ""}]]
-            dict set parameters INJ_$dark [dict get $figures INJ]
-            dict set parameters track_$dark [dict get $figures TRACK]
-            if {$dark == 10} {
-                dict set parameters DROOP [dict get $figures DROOP]
-                dict set parameters TRACK [dict get $figures TRACK]
-            }
-        }
+    # transimpedance stage
+    set tia [tia_figures [waves benches/model/tia_step.sp $folder block_tia tia_step.dat {}]]
+    foreach name {RT VREF TAU_READ TAU_WAKE OUT_SLEEP VREF_SLEEP vos_tia} {
+        dict set parameters $name [dict get $tia $name]
+    }
 
-        # droop at the ends of the temperature range
-        foreach temperature $temperatures {
-            set name block_droop_[string map {- m} $temperature]
-            set deck [deck benches/model/fixture.sp $folder $name [list dark 10u]]
-            set text [string map [list "tran 10n" "option temp=$temperature\ntran 10n"] [read_file $deck]]
-            write_file $deck $text
-            spice $deck
-            set data [measure::load fixture.dat]
-            file rename -force fixture.dat $name.dat
-            dict set parameters droop_at_$temperature [dict get [fixture_figures $data 10e-6 108e-6] DROOP]
+    # core with the summing node held: injection at 0, 5 and 10 uA, droop over 100 us
+    foreach dark {0 5 10} {
+        if {$dark == 10} {
+            set edits {}
+            set droop_to 108e-6
+        } else {
+            set edits {"tran 10n 110u" "tran 10n 12u"}
+            set droop_to ""
         }
-    } finally {
-        cd $old
+        set data [waves benches/model/fixture.sp $folder block_fixture_$dark fixture.dat [list dark ${dark}u] $edits]
+        set figures [fixture_figures $data [expr {$dark * 1e-6}] $droop_to]
+        dict set parameters INJ_$dark [dict get $figures INJ]
+        dict set parameters track_$dark [dict get $figures TRACK]
+        if {$dark == 10} {
+            dict set parameters DROOP [dict get $figures DROOP]
+            dict set parameters TRACK [dict get $figures TRACK]
+        }
+    }
+
+    # droop at the ends of the temperature range
+    foreach temperature $temperatures {
+        set name block_droop_[string map {- m} $temperature]
+        set edits [list "tran 10n" "option temp=$temperature\ntran 10n"]
+        set data [waves benches/model/fixture.sp $folder $name fixture.dat {dark 10u} $edits]
+        dict set parameters droop_at_$temperature [dict get [fixture_figures $data 10e-6 108e-6] DROOP]
     }
     return $parameters
-}
-
-proc model::read_file {file} {
-    set channel [open $file r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model::write_file {file text} {
-    set channel [open $file w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The parameters as SystemVerilog for the model's testbenches
@@ -236,25 +215,26 @@ proc model::svh {parameters file} {
         set value [measure::number [dict get $parameters $name] $name]
         append text [format "localparam real %s = %.6e;\n" $name $value]
     }
-    write_file $file $text
+    records::write_file $file $text
 }
 
-# Icarus: compile the sources with the folder's parameters, run, return what it printed
-proc model::icarus {folder top sources {defines {}}} {
-    set image [file join $folder $top.vvp]
+# Icarus: compile the sources with the folder's parameters into NAME.vvp, run it, keep
+# what it printed in NAME.log and return that
+proc model::icarus {folder name top sources {defines {}}} {
+    set image [file join $folder $name.vvp]
     set command [list iverilog -g2012 -o $image -s $top -I $folder]
     foreach define $defines {
         lappend command -D$define
     }
     if {[catch {exec {*}$command {*}$sources 2>@1} message]} {
-        error "iverilog failed for $top: $message"
+        error "iverilog failed for $name: $message"
     }
     if {[catch {exec vvp -n $image 2>@1} text]} {
-        error "vvp failed for $top: $text"
+        error "vvp failed for $name: $text"
     }
-    write_file [file join $folder $top.log] $text
+    records::write_file [file join $folder $name.log] $text
     if {[regexp -line {^(ERROR|FATAL).*$} $text line]} {
-        error "$top: $line"
+        error "$name: $line"
     }
     return $text
 }

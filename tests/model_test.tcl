@@ -230,6 +230,53 @@ case svh_not_a_number {
     expect_error "nan droop" {model::svh [parameters_with {DROOP nan}] [file join $::scratch nan.svh]} *non-finite*
 }
 
+# Decks: the corner's files in front, the template's edits applied, each one required
+proc with_bench_environment {body} {
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) /corner/header.spice
+    set ::env(SIGNOFF_NETLIST) /corner/cells.spice
+    try {
+        uplevel 1 $body
+    } finally {
+        unset -nocomplain ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+        array set ::env $saved
+    }
+}
+
+case deck_edited {
+    with_bench_environment {
+        set deck [model::deck benches/model/fixture.sp $::scratch short {dark 5u} {"tran 10n 110u" "tran 10n 12u"}]
+        set text [text_of $deck]
+    }
+    expect_equal deck $deck [file join $::scratch short.sp]
+    foreach line [list ".include /corner/header.spice" ".include /corner/cells.spice" ".param dark=5u" \
+                      "tran 10n 12u uic" ".include [file join $model::root spice core.spice]"] {
+        if {[string first "$line\n" $text] < 0} {
+            error "no \"$line\" in the deck"
+        }
+    }
+    if {[string first "110u" $text] >= 0} {
+        error "the 110 us stop time is still in the deck"
+    }
+    expect_equal title [lindex [split $text \n] 0] [lindex [split [text_of benches/model/fixture.sp] \n] 0]
+}
+
+case deck_edit_not_found {
+    with_bench_environment {
+        expect_error "edit of nothing" {model::deck benches/model/fixture.sp $::scratch wrong {} {"tran 1n 7u" "tran 1n 8u"}} *tran\ 1n\ 7u*
+    }
+}
+
+case deck_without_header {
+    set saved [array get ::env SIGNOFF_HEADER]
+    unset -nocomplain ::env(SIGNOFF_HEADER)
+    try {
+        expect_error "no header" {model::deck benches/model/fixture.sp $::scratch bare {}} *SIGNOFF_HEADER*
+    } finally {
+        array set ::env $saved
+    }
+}
+
 case printed_missing {
     expect_error "no offset" {model::printed "vref_v = 1.5\n" offset_signed_mv} *offset_signed_mv*
 }
