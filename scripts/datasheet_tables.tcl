@@ -19,115 +19,6 @@ namespace eval datasheet {
     }
 }
 
-# TOML reader
-
-# Line without its comment; a # inside a string stays
-proc datasheet::strip_comment {line} {
-    set quoted 0
-    set escaped 0
-    set index 0
-    foreach char [split $line ""] {
-        if {$escaped} {
-            set escaped 0
-        } elseif {$quoted && $char eq "\\"} {
-            set escaped 1
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {$char eq "#" && !$quoted} {
-            return [string trim [string range $line 0 [expr {$index - 1}]]]
-        }
-        incr index
-    }
-    return [string trim $line]
-}
-
-proc datasheet::scalar {text where} {
-    set text [string trim $text]
-    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inner]} {
-        return [subst -nocommands -novariables $inner]
-    }
-    if {$text in {true false}} {
-        return $text
-    }
-    return [records::number $text $where]
-}
-
-# Strings, numbers, booleans, one-line arrays of those and one-line inline
-# tables, which is all the limits files hold
-proc datasheet::toml_value {text where} {
-    set text [string trim $text]
-    if {[regexp {^\[(.*)\]$} $text -> inner]} {
-        set items {}
-        foreach item [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^,\s]+} $inner] {
-            lappend items [scalar $item $where]
-        }
-        return $items
-    }
-    if {[regexp {^\{(.*)\}$} $text -> inner]} {
-        set table [dict create]
-        foreach pair [regexp -all -inline {[\w.]+\s*=\s*(?:"(?:[^"\\]|\\.)*"|[^,]+)} $inner] {
-            regexp {^([\w.]+)\s*=\s*(.*)$} $pair -> key value
-            dict set table $key [scalar $value $where]
-        }
-        return $table
-    }
-    return [scalar $text $where]
-}
-
-# [[spec]] rows of a configuration and of what it includes, in order, each a
-# dict of its keys
-proc datasheet::spec_rows {config} {
-    set rows {}
-    set table ""
-    set current ""
-    set line_number 0
-    foreach line [split [records::read_text $config] \n] {
-        incr line_number
-        set where "$config:$line_number"
-        set line [strip_comment $line]
-        if {$line eq ""} {
-            continue
-        }
-        if {[regexp {^(\[\[?)\s*([\w.]+)\s*(\]\]?)$} $line -> open name close]} {
-            if {[string length $open] != [string length $close]} {
-                error "$where: unbalanced table header \"$line\""
-            }
-            if {$table eq {[[spec]]}} {
-                lappend rows $current
-            }
-            set table "$open$name$close"
-            set current [dict create]
-            continue
-        }
-        if {![regexp {^([\w.-]+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$where: cannot read \"$line\""
-        }
-        set value [toml_value $value $where]
-        if {$table eq "" && $key eq "include"} {
-            foreach path $value {
-                lappend rows {*}[spec_rows $path]
-            }
-        } elseif {$table eq {[[spec]]}} {
-            if {[dict exists $current $key]} {
-                error "$where: $key given twice in one row"
-            }
-            dict set current $key $value
-        }
-    }
-    if {$table eq {[[spec]]}} {
-        lappend rows $current
-    }
-    foreach row $rows {
-        if {![dict exists $row name]} {
-            error "$config: a \[\[spec\]\] row has no name"
-        }
-        if {![dict exists $row min] && ![dict exists $row max] && ![dict exists $row stretch]} {
-            error "$config: row [dict get $row name] has no limit"
-        }
-    }
-    return $rows
-}
-
 proc datasheet::number_text {value} {
     if {abs($value) >= 1000} {
         return [format %.0f $value]
@@ -687,8 +578,8 @@ proc datasheet::document {options} {
     set models [dict get $options models]
     set core [dict get $options core]
 
-    set models_rows [spec_rows [dict get $options config]]
-    set core_rows [spec_rows [dict get $options core-config]]
+    set models_rows [records::spec_rows [dict get $options config]]
+    set core_rows [records::spec_rows [dict get $options core-config]]
     set lines [row_lines $models $models_rows [values $models] [records::table [file join $models spec table.md]]]
     lappend lines {*}[row_lines $core $core_rows [values $core] [records::table [file join $core spec table.md]] \
         ", core configuration"]

@@ -116,36 +116,102 @@ proc records::conditions {run_sp} {
     return [dict create process $process vdd $vdd temp $temp passives $passives vddd $vddd]
 }
 
-# [[spec]] rows of a configuration and what it includes: name, figure, about
+# TOML reader
+
+# Line without its comment; a # inside a string stays
+proc records::strip_comment {line} {
+    set quoted 0
+    set escaped 0
+    set index 0
+    foreach char [split $line ""] {
+        if {$escaped} {
+            set escaped 0
+        } elseif {$quoted && $char eq "\\"} {
+            set escaped 1
+        } elseif {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {$char eq "#" && !$quoted} {
+            return [string trim [string range $line 0 [expr {$index - 1}]]]
+        }
+        incr index
+    }
+    return [string trim $line]
+}
+
+proc records::scalar {text where} {
+    set text [string trim $text]
+    if {[regexp {^"((?:[^"\\]|\\.)*)"$} $text -> inner]} {
+        return [subst -nocommands -novariables $inner]
+    }
+    if {$text in {true false}} {
+        return $text
+    }
+    return [number $text $where]
+}
+
+# Strings, numbers, booleans, one-line arrays of those and one-line inline
+# tables, which is all the limits files hold
+proc records::toml_value {text where} {
+    set text [string trim $text]
+    if {[regexp {^\[(.*)\]$} $text -> inner]} {
+        set items {}
+        foreach item [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^,\s]+} $inner] {
+            lappend items [scalar $item $where]
+        }
+        return $items
+    }
+    if {[regexp {^\{(.*)\}$} $text -> inner]} {
+        set table [dict create]
+        foreach pair [regexp -all -inline {[\w.]+\s*=\s*(?:"(?:[^"\\]|\\.)*"|[^,]+)} $inner] {
+            regexp {^([\w.]+)\s*=\s*(.*)$} $pair -> key value
+            dict set table $key [scalar $value $where]
+        }
+        return $table
+    }
+    return [scalar $text $where]
+}
+
+# [[spec]] rows of a configuration and of what it includes, in order, each a
+# dict of its keys (name, figure, limits, about and the rest)
 proc records::spec_rows {config} {
     set rows {}
-    set in_spec 0
+    set table ""
+    set current ""
     set line_number 0
     foreach line [split [read_text $config] \n] {
         incr line_number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
+        set where "$config:$line_number"
+        set line [strip_comment $line]
+        if {$line eq ""} {
             continue
         }
-        if {[regexp {^\[\[?[\w.]+\]\]?$} $line]} {
-            if {$in_spec} {
+        if {[regexp {^(\[\[?)\s*([\w.]+)\s*(\]\]?)$} $line -> open name close]} {
+            if {[string length $open] != [string length $close]} {
+                error "$where: unbalanced table header \"$line\""
+            }
+            if {$table eq {[[spec]]}} {
                 lappend rows $current
             }
-            set in_spec [expr {$line eq {[[spec]]}}]
+            set table "$open$name$close"
             set current [dict create]
             continue
         }
-        if {[regexp {^include\s*=\s*(.*)$} $line -> value]} {
-            foreach path [regexp -all -inline {"[^"]*"} $value] {
-                lappend rows {*}[spec_rows [string trim $path \"]]
-            }
-            continue
+        if {![regexp {^([\w.-]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "$where: cannot read \"$line\""
         }
-        if {$in_spec && [regexp {^(name|figure|about)\s*=\s*"((?:[^"\\]|\\.)*)"\s*(#.*)?$} $line -> key value]} {
-            dict set current $key [subst -nocommands -novariables $value]
+        set value [toml_value $value $where]
+        if {$table eq "" && $key eq "include"} {
+            foreach path $value {
+                lappend rows {*}[spec_rows $path]
+            }
+        } elseif {$table eq {[[spec]]}} {
+            if {[dict exists $current $key]} {
+                error "$where: $key given twice in one row"
+            }
+            dict set current $key $value
         }
     }
-    if {$in_spec} {
+    if {$table eq {[[spec]]}} {
         lappend rows $current
     }
     foreach row $rows {
@@ -153,6 +219,9 @@ proc records::spec_rows {config} {
             if {![dict exists $row $key]} {
                 error "$config: a \[\[spec\]\] row has no $key"
             }
+        }
+        if {![dict exists $row min] && ![dict exists $row max] && ![dict exists $row stretch]} {
+            error "$config: row [dict get $row name] has no limit"
         }
     }
     return $rows

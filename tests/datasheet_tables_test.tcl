@@ -325,7 +325,7 @@ case report_without_area {
 case garbled_limits {
     set limits [file join $scratch limits.toml]
     write $limits "\[\[spec\]\]\nname = \"pedestal\"\nmax 200\n"
-    expect_refused {limits.toml:3: cannot read} "accepted a limits line without =" {datasheet::spec_rows $limits}
+    expect_refused {limits.toml:3: cannot read} "accepted a limits line without =" {records::spec_rows $limits}
 }
 
 case script_without_run {
