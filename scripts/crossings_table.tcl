@@ -85,11 +85,7 @@ proc crossings::main {arguments} {
     if {[llength $rest] > 0} {
         error "unexpected arguments: $rest"
     }
-    foreach name {date revision command} {
-        if {[string trim [dict get $options $name]] eq ""} {
-            error "--$name is empty"
-        }
-    }
+    records::require_run $options
     set root [dict get $options runs]
     set benches [dict get $options benches]
     set crossing_names [dict get $options crossings]

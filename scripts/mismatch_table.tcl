@@ -149,11 +149,7 @@ proc mismatch::document {results options} {
 
 proc mismatch::main {arguments} {
     lassign [records::options $arguments {samples aim date revision command out}] options runs
-    foreach name {date revision command} {
-        if {[string trim [dict get $options $name]] eq ""} {
-            error "--$name is empty"
-        }
-    }
+    records::require_run $options
     set samples [dict get $options samples]
     if {![string is integer -strict $samples] || $samples < 2} {
         error "--samples must be an integer of at least 2, not \"$samples\""

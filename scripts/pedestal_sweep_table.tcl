@@ -130,11 +130,7 @@ proc sweep::main {arguments} {
     if {[llength $rest] > 0} {
         error "unexpected arguments: $rest"
     }
-    foreach name {date revision command} {
-        if {[string trim [dict get $options $name]] eq ""} {
-            error "--$name is empty"
-        }
-    }
+    records::require_run $options
     set corners [dict get $options corners]
     set darks [dict get $options darks]
     if {[llength $corners] == 0 || [llength $darks] == 0} {

@@ -311,6 +311,15 @@ proc records::list_table {header rows} {
     return [join $lines \n]
 }
 
+# The run a recorded table names must have its date, revision and command
+proc records::require_run {options} {
+    foreach name {date revision command} {
+        if {[string trim [dict get $options $name]] eq ""} {
+            error "--$name is empty"
+        }
+    }
+}
+
 # Closing section of a recorded table: date, revision and command
 proc records::run_section {options} {
     set run [list [dict get $options date] [dict get $options revision] "``[dict get $options command]``"]
