@@ -3,7 +3,7 @@ Schematic against extracted core
 
 The pedestal is the worst of its mismatch samples at each corner, and read settling is
 one run. The extracted figures simulate the drawn core from Magic's extraction with the
-other blocks as schematics. Written by scripts/extracted_table.tcl from the clean-clone CI run of revision a3ce198 on 2026-12-23.
+other blocks as schematics. Written by scripts/extracted_table.tcl from the clean-clone CI run of revision 1a08450 on 2026-12-23.
 
 .. list-table::
    :header-rows: 1

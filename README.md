@@ -26,9 +26,9 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 
 Both configurations end **SIGNOFF PASS**. The figures below are copied from the tables that
 `signoff run` wrote (build/signoff/kirdarkcancel/spec/table.md and
-build/signoff/core/spec/table.md) when `.ci/run` ran on a clean clone of revision a3ce198 on
-2026-12-23, with an empty HOME. That CI run took 15 minutes 40 seconds on 8 cores and exited 0.
-An earlier clean-clone run of revision 7eb8eaf wrote the same two tables.
+build/signoff/core/spec/table.md) when `.ci/run` ran on a clean clone of revision 1a08450 on
+2026-12-23, with an empty HOME. That CI run took 15 minutes 25 seconds on 8 cores and exited 0.
+Earlier clean-clone runs of revisions 7eb8eaf and a3ce198 wrote the same two tables.
 The full datasheet, with every row at each corner, the model's parameters, power, noise and area,
 is [doc/datasheet.rst](doc/datasheet.rst). Its tables were written by scripts/datasheet_tables.tcl
 from the same run.
