@@ -19,6 +19,7 @@ if {[catch {exec tclsh [file join $root scripts flow.tcl] >@ stdout 2>@ stderr}]
     fail "the flow script failed"
 }
 puts "flow bench: flow and timing took [expr {([clock milliseconds] - $started) / 1000}] s"
+puts "flow bench: note that both corners are timed on the flow's one nominal SPEF; no corner extraction was run"
 
 # Figures
 # The routed block must be the cell that the other benches simulate, so its

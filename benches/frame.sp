@@ -24,7 +24,8 @@ xbuf_en en en_in vddd 0 sg13g2_buf_1
 ipd in 0 pwl(0 0 0.5u 0 0.52u 10u 14u 10u 14.02u 20u)
 cpd in 0 2p
 
-xtop vdd vddd 0 in out vref clk rst_n en valid kirdarkcancel
+* product defaults: track low, hold_cycles 20 (bits 0 to 5: 0 0 1 0 1 0), tied to the supplies
+xtop vdd vddd 0 in out vref clk rst_n en 0 0 0 vddd 0 vddd 0 valid kirdarkcancel
 cload out 0 5p
 cvalid valid 0 5f
 

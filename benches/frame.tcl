@@ -29,5 +29,6 @@ set sleep_end [expr {$sleep_start + 20 * 0.5e-6}]
 set pd_vdd [measure::average $data supply_vdd $sleep_start $sleep_end]
 set pd_vddd [measure::average $data supply_vddd $sleep_start $sleep_end]
 puts "pd_ua = [expr {($pd_vdd + $pd_vddd) * 1e6}]"
+puts "pd_vdd_ua = [expr {$pd_vdd * 1e6}]"
 puts "pd_vddd_ua = [expr {$pd_vddd * 1e6}]"
 puts "frame_us = [expr {($read_end - $enable) * 1e6}]"

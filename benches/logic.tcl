@@ -31,24 +31,34 @@ dict for {name value} $parameters {
 }
 
 # Frames and resets on each netlist
+# Each reset run holds en at one level through the reset and takes one mode, a
+# hold_cycles below the floor with frames and the longest with track.
 set frame_logs {}
 set reset_logs {}
 foreach {label netlist} $netlists {
     lappend frame_logs $label [model::icarus $folder frames_$label logic_tb [list $model $testbench $netlist {*}$kit] [list FRAMES=$planned]]
     foreach level {0 1} {
-        lappend reset_logs $label [model::icarus $folder reset_${label}_en$level reset_tb [list $reset_testbench $netlist {*}$kit] [list EN_LEVEL=$level]]
+        foreach {tracked hold} {0 3 1 63} {
+            set defines [list EN_LEVEL=$level TRACK_LEVEL=$tracked HOLD_CYCLES=$hold]
+            lappend reset_logs $label [model::icarus $folder reset_${label}_en${level}_track$tracked reset_tb [list $reset_testbench $netlist {*}$kit] $defines]
+        }
     }
 }
 
 # Read tolerance, as the testbench computed it from the parameters
 set text [lindex $frame_logs 1]
 foreach name {tolerance_offset_na tolerance_injection_na tolerance_droop_na_per_us tolerance_settle_na
-              tolerance_na_at_10us tolerance_na_at_100us} {
+              tolerance_na_at_10us tolerance_na_at_100us tolerance_track_settled_na} {
     puts "$name = [logic::real_value $text $name]"
 }
 foreach {label text} $frame_logs {
     puts "read_error_max_na_$label = [logic::real_value $text read_error_max_na]"
+    puts "track_error_settled_max_na_$label = [logic::real_value $text track_error_settled_max_na]"
     puts "longest_hold_us_$label = [logic::real_value $text longest_hold_us]"
+    foreach name {track_reads_settled mode_changes hold_frames_0 hold_frames_1 hold_frames_3 hold_frames_4
+                  hold_frames_63 hold_frames_drawn} {
+        puts "${name}_$label = [logic::count $text $name]"
+    }
 }
 
 foreach {name value} [logic::figures $frame_logs $reset_logs $planned] {

@@ -1,10 +1,13 @@
-# pedestal figures from pedestal.dat
+# pedestal figures from a pedestal run: tclsh pedestal.tcl [READ_END_US], 18 by default
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 set data [measure::load [file join $::env(SIGNOFF_DIR) pedestal.dat]]
 
-set read [expr {[measure::at $data v(out) 21.9e-6] - [measure::at $data v(vref) 21.9e-6]}]
-set rt [measure::transimpedance $data 21.9e-6 29.9e-6]
+# the read is taken 0.1 us before the 10 us signal step, Rt 7.9 us after that step
+set read_end [expr {([llength $argv] > 0 ? [measure::number [lindex $argv 0] "read end"] : 18.0) * 1e-6}]
+set read_at [expr {$read_end - 0.1e-6}]
+set read [expr {[measure::at $data v(out) $read_at] - [measure::at $data v(vref) $read_at]}]
+set rt [measure::transimpedance $data $read_at [expr {$read_end + 7.9e-6}]]
 
 puts "pedestal_na = [expr {abs($read) / $rt * 1e9}]"
 puts "pedestal_signed_na = [expr {$read / $rt * 1e9}]"

@@ -1,9 +1,10 @@
-# wake time from the enable edge, band from Rt x 10 uA measured later in the run
+# wake time from the enable edge, band from Rt x 10 uA measured later in the run:
+# tclsh wake.tcl [EDGE_US], the enable edge at 1 us by default
 source [file join [file dirname [info script]] .. scripts measure.tcl]
 
 set data [measure::load [file join $::env(SIGNOFF_DIR) wake.dat]]
 
-set edge 1e-6
+set edge [expr {([llength $argv] > 0 ? [measure::number [lindex $argv 0] "enable edge"] : 1.0) * 1e-6}]
 set final 16e-6
 set step [expr {[measure::at $data v(out) 23.9e-6] - [measure::at $data v(out) 15.99e-6]}]
 if {$step < 0.2} {

@@ -132,9 +132,22 @@ proc flow_reports::subckt_ports {netlist cell} {
 }
 
 # Ports of a flat gate-level Verilog netlist
+# A bus gives one name a bit, name_0 and on, as the SPICE writer names them.
 proc flow_reports::module_ports {verilog} {
-    set ports [regexp -all -inline -line {^\s*(?:input|output|inout)\s+(?:\[[^]]*\]\s*)?(\w+)\s*;} [text $verilog]]
-    set names [lmap {line name} $ports {set name}]
+    set ports [regexp -all -inline -line {^\s*(?:input|output|inout)\s+(\[[^]]*\]\s*)?(\w+)\s*;} [text $verilog]]
+    set names {}
+    foreach {line range name} $ports {
+        if {$range eq ""} {
+            lappend names $name
+            continue
+        }
+        if {![regexp {^\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*$} $range -> high low]} {
+            error "$verilog: cannot read the range \"[string trim $range]\" of $name"
+        }
+        for {set bit [expr {min($high, $low)}]} {$bit <= max($high, $low)} {incr bit} {
+            lappend names ${name}_$bit
+        }
+    }
     if {[llength $names] == 0} {
         error "$verilog declares no port"
     }

@@ -30,31 +30,41 @@ proc logic::real_value {text name} {
     return $value
 }
 
-# One frame run: failures and frames, checked against the plan
+# One frame run: failures, frames and track frames, checked against the plan
 # Every counted failure prints one FAIL line, so the two must agree.
 proc logic::frame_run {text planned} {
     set failures [count $text failures]
     set frames [count $text frames]
     set plan [count $text frames_planned]
+    set tracks [count $text track_frames]
     if {$plan != $planned} {
         error "the testbench planned $plan frames, the bench $planned"
     }
     if {$frames < $planned} {
         error "$frames of $planned planned frames ran"
     }
+    if {$tracks == 0} {
+        error "no track frame ran"
+    }
     set lines [regexp -all -line {^FAIL } $text]
     if {$lines != $failures} {
         error "failures = $failures but $lines FAIL lines"
     }
-    return [dict create failures $failures frames $frames]
+    return [dict create failures $failures frames $frames track_frames $tracks]
 }
 
 # One reset run: unknown outputs, checked against its UNKNOWN lines
+# The outputs are judged after every clock edge and at every change of their own, and
+# a run that saw no change never moved en between edges.
 proc logic::reset_run {text} {
     set unknown [count $text reset_unknown]
     set edges [count $text reset_edges]
+    set changes [count $text reset_changes]
     if {$edges == 0} {
         error "the reset test judged no clock edge"
+    }
+    if {$changes == 0} {
+        error "the reset test judged no output change"
     }
     set lines [regexp -all -line {^UNKNOWN } $text]
     if {$lines != $unknown} {
@@ -75,6 +85,7 @@ proc logic::figures {frame_logs reset_logs planned} {
             error "$label frames: $run"
         }
         lappend figures frames_$label [dict get $run frames]
+        lappend figures track_frames_$label [dict get $run track_frames]
         lappend figures failures_$label [dict get $run failures]
         incr failures [dict get $run failures]
     }

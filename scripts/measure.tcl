@@ -346,6 +346,33 @@ proc measure::inl {levels values} {
     return [list [expr {abs($worst)}] $worst $worst_index]
 }
 
+# Least-squares line through (x, y) points: intercept and slope
+proc measure::line {xs ys} {
+    if {[llength $xs] != [llength $ys]} {
+        error "line: [llength $xs] abscissae but [llength $ys] values"
+    }
+    if {[llength $xs] < 2} {
+        error "line: [llength $xs] points, at least 2 are needed"
+    }
+    set xs [numbers $xs "line abscissae"]
+    set ys [numbers $ys "line values"]
+
+    set n [llength $xs]
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+        set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+    }
+    if {$sxx == 0} {
+        error "line: every abscissa is $x_mean, no slope"
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$y_mean - $slope * $x_mean}] $slope]
+}
+
 # Loop stability
 proc measure::phase_margin {data gain_name phase_name} {
     set where "phase_margin"

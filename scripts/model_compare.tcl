@@ -1,4 +1,4 @@
-# Model against transistors on the frames of benches/model/frames.sp
+# Model against transistors on the frames of benches/model/frames.sp and on the two modes
 
 source [file join [file dirname [info script]] measure.tcl]
 
@@ -18,13 +18,14 @@ namespace eval compare {
         read_dark_step 0.0
         read_long_hold 0.0
     }
+    # 63-cycle hold read at the end of the hold, s
+    variable hold63_read 39.5e-6
 }
 
-# "name = value" lines that the model's testbench printed
-proc compare::model_reads {text} {
-    variable reads
+# "name = value" lines that the model's testbench printed, each exactly once
+proc compare::printed_values {text names} {
     set values [dict create]
-    foreach {name t} $reads {
+    foreach name $names {
         set found [regexp -all -line "^$name = (\\S+)\\s*$" $text -> value]
         if {$found != 1} {
             error "the model printed $name $found times"
@@ -32,6 +33,11 @@ proc compare::model_reads {text} {
         dict set values $name [measure::number $value "model $name"]
     }
     return $values
+}
+
+proc compare::model_reads {text} {
+    variable reads
+    return [printed_values $text [dict keys $reads]]
 }
 
 proc compare::frames {printed data parameters} {
@@ -97,4 +103,28 @@ proc compare::parameter_lines {parameters corner_temperature} {
         lappend lines droop_spread_na [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     }
     return $lines
+}
+
+# Track and the 63-cycle hold, each read once on its own transistor run. Both differences are
+# referred to the input through the model's Rt, since neither run has a step of its own.
+proc compare::modes {printed track hold63 parameters track_read} {
+    variable hold63_read
+    set rt [measure::number [dict get $parameters RT] RT]
+    if {$rt <= 0} {
+        error "model transimpedance $rt is not positive"
+    }
+    set model [printed_values $printed {read_track read_hold63}]
+
+    set result [dict create]
+    foreach {case data t null scale unit} [list \
+        track $track $track_read 0.5 1e6 ua \
+        hold63 $hold63 $hold63_read 0.0 1e9 na] {
+        set transistor [expr {[measure::at $data v(out) $t] - [measure::at $data v(vref) $t]}]
+        set predicted [dict get $model read_$case]
+        dict set result ${case}_model_$unit [expr {$predicted / $rt * $scale}]
+        dict set result ${case}_transistor_$unit [expr {$transistor / $rt * $scale}]
+        dict set result ${case}_agree_na [expr {abs($predicted - $transistor) / $rt * 1e9}]
+        dict set result ${case}_null_miss_na [expr {abs($null - $transistor) / $rt * 1e9}]
+    }
+    return $result
 }

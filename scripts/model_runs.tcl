@@ -6,6 +6,10 @@ source [file join [file dirname [info script]] sim_records.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable names {RT VOS VREF TRACK INJ_0 INJ_5 INJ_10 DROOP TAU_READ TAU_WAKE OUT_SLEEP VREF_SLEEP}
+    # track read, 10 us after the enable edge, s
+    variable track_read 11.0e-6
+    # wall time of each ngspice run, s
+    variable seconds [dict create]
 }
 
 # Environment of a command bench
@@ -71,15 +75,18 @@ proc model::stdcells {folder cells} {
 
 # ngspice in batch in the deck's folder, one thread; any error voids the run
 proc model::spice {deck} {
+    variable seconds
     set deck [file normalize $deck]
     set log [file rootname $deck].log
     set old [pwd]
     cd [file dirname $deck]
+    set start [clock milliseconds]
     try {
         set status [catch {exec ngspice -b [file tail $deck] << "" > $log 2>@1} message]
     } finally {
         cd $old
     }
+    dict set seconds [file rootname [file tail $deck]] [expr {([clock milliseconds] - $start) / 1000.0}]
     if {[catch {records::read_text $log} text]} {
         error "ngspice wrote no log for $deck: $text"
     }
@@ -129,6 +136,23 @@ proc model::fixture_figures {data dark {droop_to ""}} {
         dict set figures DROOP [slope $data i(vy) 10e-6 $droop_to]
     }
     return $figures
+}
+
+# The fixture deck without SAMPLE and HOLD, stopping just after the track read
+proc model::track_edits {} {
+    variable track_read
+    set stop [format %.4gu [expr {($track_read + 0.1e-6) * 1e6}]]
+    return [list "* WAKE at 1 us, SAMPLE 6 to 8 us, HOLD from 8 us for 102 us" "* WAKE from 1 us to the end" \
+                "vsample sample_in 0 pwl(0 0 6u 0 6.001u {vddd} 8u {vddd} 8.001u 0)" "vsample sample_in 0 0" \
+                "vhold hold_in 0 pwl(0 0 6u 0 6.001u {vddd})" "vhold hold_in 0 0" \
+                "tran 10n 110u" "tran 10n $stop"]
+}
+
+# Core fixture left in WAKE at zero signal: I_B0 - I_track over the last microsecond before
+# the track read
+proc model::track_figures {data} {
+    variable track_read
+    return [dict create TRACK [expr {-[measure::average $data i(vy) [expr {$track_read - 1e-6}] $track_read]}]]
 }
 
 # Least-squares slope over a window
@@ -190,9 +214,12 @@ proc model::parameters {folder {temperatures {}}} {
         dict set parameters track_$dark [dict get $figures TRACK]
         if {$dark == 10} {
             dict set parameters DROOP [dict get $figures DROOP]
-            dict set parameters TRACK [dict get $figures TRACK]
         }
     }
+
+    # core left in WAKE at zero signal until the track read
+    set data [waves benches/model/fixture.sp $folder block_track fixture.dat {dark 0u} [track_edits]]
+    dict set parameters TRACK [dict get [track_figures $data] TRACK]
 
     # droop at the ends of the temperature range
     foreach temperature $temperatures {
@@ -204,11 +231,25 @@ proc model::parameters {folder {temperatures {}}} {
     return $parameters
 }
 
-# The parameters as SystemVerilog for the model's testbenches
-proc model::svh {parameters file} {
+# Droop rate at a temperature: the corner's own, or one of the runs at the range's ends
+proc model::droop_at {parameters corner_temperature temperature} {
+    if {$temperature == $corner_temperature} {
+        set key DROOP
+    } else {
+        set key droop_at_$temperature
+    }
+    if {![dict exists $parameters $key]} {
+        error "no droop at $temperature C"
+    }
+    return [measure::number [dict get $parameters $key] "droop at $temperature C"]
+}
+
+# The parameters as SystemVerilog for the model's testbenches, with any extra names after
+# the model's own
+proc model::svh {parameters file {extra {}}} {
     variable names
     set text "// Parameters of afe_model from block runs, written by scripts/model_runs.tcl\n"
-    foreach name $names {
+    foreach name [list {*}$names {*}$extra] {
         if {![dict exists $parameters $name]} {
             error "no parameter $name"
         }

@@ -14,6 +14,7 @@ yosys read_slang rtl/sequencer.sv --top sequencer
 # Generic synthesis
 yosys hierarchy -check -top sequencer
 yosys synth -top sequencer -flatten
+yosys tee -q -o $out_dir/sequencer_generic_stat.txt stat
 
 # Map to kit cells
 # Every flop is mapped to sg13g2_dfrbp_1, the flop whose pins the netlist test checks.
@@ -29,6 +30,13 @@ yosys select -assert-none {t:$*}
 yosys select -assert-none {t:* t:sg13g2_* %d}
 yosys select -assert-count 1 t:sg13g2_lgcp_1
 yosys check -assert
+
+# Flop budget
+# Each flop leaks about 30 nA at fast and the power-down row has no room for more, so
+# the build stops above 14 flops, and the free-running clock reaches the two of the
+# enable synchroniser only.
+yosys select -assert-max 14 t:sg13g2_dfrbp_1
+yosys select -assert-count 2 w:clk %co1 t:sg13g2_dfrbp_1 %i
 yosys tee -o $out_dir/sequencer_stat.txt stat -liberty $liberty
 
 # Write

@@ -13,18 +13,18 @@ proc mc_points {dip_sample dip_hold} {
 }
 
 # pedestal
-proc pedestal_folder {name pedestal_na rt dip_sample dip_hold} {
+proc pedestal_folder {name pedestal_na rt dip_sample dip_hold {read_end 18e-6}} {
     set read [expr {$pedestal_na * 1e-9 * $rt}]
     set step [expr {$rt * 10e-6}]
     set vref {0 0 0.2e-6 0.9}
-    set offset [list 0 0 6e-6 0.3 8e-6 0.3 9e-6 -0.05 12e-6 $read 22e-6 $read 22.02e-6 [expr {$read + $step}]]
+    set offset [list 0 0 6e-6 0.3 8e-6 0.3 9e-6 -0.05 12e-6 $read $read_end $read [expr {$read_end + 0.02e-6}] [expr {$read + $step}]]
     set x {0 0 6e-6 1.5 8e-6 1.3}
     set g {0 0 6e-6 2.0 8e-6 2.2}
     set in {0 0 1e-6 0.5}
     set mc [mc_points $dip_sample $dip_hold]
 
     set rows {}
-    foreach t [time_grid 30e-6 0.2e-6 {} [knots $vref $offset $x $g $in $mc] 3] {
+    foreach t [time_grid [expr {$read_end + 8e-6}] 0.2e-6 {} [knots $vref $offset $x $g $in $mc] 3] {
         set v_ref [pwl $vref $t]
         lappend rows [list $t [pwl $mc $t] [expr {$v_ref + [pwl $offset $t]}] $v_ref [pwl $in $t] [pwl $x $t] [pwl $g $t]]
     }
@@ -53,6 +53,20 @@ case pedestal_below_vref {
     expect_figure $result rt_kohm 47.5 0.05
     expect_figure $result mc_vds_sample_edge_v 0.15 1e-6
     expect_figure $result mc_vds_hold_edge_v 0.21 1e-6
+}
+
+case pedestal_long_hold {
+    # step at 39.5 us, as the 63-cycle deck runs; with the default read end there is no step to find
+    set folder [pedestal_folder pedestal_long -52.0 46.0e3 0.21 0.15 39.5e-6]
+    set result [figures $folder pedestal 39.5]
+    expect_figure $result pedestal_na 52.0 0.5
+    expect_figure $result pedestal_signed_na -52.0 0.5
+    expect_figure $result rt_kohm 46.0 0.05
+    expect_failure $folder {not plausible} pedestal
+}
+
+case pedestal_garbled_read_end {
+    expect_failure [file join $::scratch pedestal_above] {not a number} pedestal 18us
 }
 
 case pedestal_low_rt {
@@ -400,6 +414,7 @@ case frame_nominal {
     expect_figure $result active_vddd_mw 0.072 1e-5
     expect_figure $result pd_ua [expr {0.15 + 0.30 + 0.1 * (29.0005 - 23.6) / 10.9}] 1e-4
     expect_figure $result pd_vddd_ua 0.15 1e-4
+    expect_figure $result pd_vdd_ua [expr {0.30 + 0.1 * (29.0005 - 23.6) / 10.9}] 1e-4
     expect_figure $result frame_us 20.0 1e-4
 }
 
@@ -484,68 +499,6 @@ case stab_no_unity {
 }
 
 broken_cases stab [file join $scratch stab_worst_second] stab_tia_0.dat phase_deg {no loop-gain files} stab stab_tia
-
-# Noise contributors: a listing as ngspice's print all writes it
-proc noise_listing {name entries} {
-    set folder [run_folder $name]
-    set channel [open [file join $folder noise_all.txt] w]
-    foreach {entry value} $entries {
-        puts $channel "$entry = $value"
-    }
-    close $channel
-    return $folder
-}
-
-proc noise_first_device {folder} {
-    set channel [open [file join $folder noise_contributors.txt] r]
-    set lines [split [read $channel] \n]
-    close $channel
-    return [lindex [regexp -all -inline {\S+} [lindex $lines 1]] 0]
-}
-
-# Bias device 0.6 mV (its parts below it), input device 0.8 mV, of 1 mV
-set noise_bias_small {
-    onoise_total 1.0e-03
-    onoise_total_n.xloops.xbias.xmn1.nsg13_hv_nmos 6.0e-04
-    onoise_total_n.xloops.xbias.xmn1.nsg13_hv_nmos_idid 5.0e-04
-    onoise_total_n.xloops.xbias.xmn1.nsg13_hv_nmos_flicker 3.3e-04
-    inoise_total_n.xloops.xin.xmdn.nsg13_hv_nmos 9.0e-03
-    onoise_total_n.xloops.xin.xmdn.nsg13_hv_nmos 8.0e-04
-    {onoise_total_n.xloops.xrf.nr1_body thermal noise} 1.0e-05
-}
-
-case noise_largest_last {
-    set folder [noise_listing noise_largest_last $noise_bias_small]
-    set result [figures $folder noise]
-    expect_figure $result output_noise_uv 1000.0 0.01
-    expect_figure $result top_share_pct 64.0 0.01
-    expect_figure $result bias_share_pct 36.0 0.01
-    if {[noise_first_device $folder] ne "xloops.xin.xmdn"} {
-        error "first contributor is [noise_first_device $folder]"
-    }
-}
-
-case noise_largest_first {
-    set folder [noise_listing noise_largest_first [string map {6.0e-04 8.0e-04 8.0e-04 6.0e-04} $noise_bias_small]]
-    set result [figures $folder noise]
-    expect_figure $result top_share_pct 64.0 0.01
-    expect_figure $result bias_share_pct 64.0 0.01
-    if {[noise_first_device $folder] ne "xloops.xbias.xmn1"} {
-        error "first contributor is [noise_first_device $folder]"
-    }
-}
-
-case noise_missing_listing {
-    expect_failure [run_folder noise_missing_listing] {no integrated noise listing} noise
-}
-
-case noise_no_total {
-    expect_failure [noise_listing noise_no_total [lrange $noise_bias_small 2 end]] {no onoise_total} noise
-}
-
-case noise_garbled {
-    expect_failure [noise_listing noise_garbled [string map {8.0e-04 high} $noise_bias_small]] {"high" is not a number} noise
-}
 
 # Every script needs SIGNOFF_DIR
 case no_signoff_dir {

@@ -110,6 +110,28 @@ case ports_of_netlist {
     expect_equal "ports" [flow_reports::module_ports [file join $cases sequencer_final.v]] \
         {clk en hold pwr_on rst_n sample valid}
 }
+case ports_of_bus_subcircuit {
+    expect_equal "ports" [flow_reports::subckt_ports [file join $cases sequencer_bus_cell.spice] sequencer] \
+        [join {clk en hold hold_cycles_0 hold_cycles_1 hold_cycles_2 hold_cycles_3 hold_cycles_4 hold_cycles_5
+               pwr_on rst_n sample track valid}]
+}
+case ports_of_bus_netlist {
+    expect_equal "ports" [flow_reports::module_ports [file join $cases sequencer_bus_final.v]] \
+        [join {clk en hold hold_cycles_0 hold_cycles_1 hold_cycles_2 hold_cycles_3 hold_cycles_4 hold_cycles_5
+               pwr_on rst_n sample track valid}]
+}
+case ports_bus_against_scalars_differ {
+    set routed [flow_reports::module_ports [file join $cases sequencer_bus_final.v]]
+    set simulated [flow_reports::subckt_ports [file join $cases sequencer_cell.spice] sequencer]
+    if {$routed eq $simulated} {
+        error "a netlist with the mode inputs matched one without them"
+    }
+}
+case ports_garbled_range {
+    expect_error "range 5:hi" {cannot read the range} {
+        flow_reports::module_ports [file join $cases sequencer_bus_garbled.v]
+    }
+}
 case ports_missing_subcircuit {
     expect_error "no such subcircuit" {no subcircuit divider} {
         flow_reports::subckt_ports [file join $cases sequencer_cell.spice] divider

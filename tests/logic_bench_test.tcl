@@ -29,6 +29,7 @@ case clean_run_reads_zero {
     set run [logic::frame_run [printed frames_clean] 1200]
     expect_equal failures [dict get $run failures] 0
     expect_equal frames [dict get $run frames] 1201
+    expect_equal track_frames [dict get $run track_frames] 46
 }
 
 # Both netlists added, in either order
@@ -39,6 +40,7 @@ case netlists_added {
     expect_equal failures_rtl [dict get $figures failures_rtl] 3
     expect_equal failures_gate [dict get $figures failures_gate] 2
     expect_equal frames_gate [dict get $figures frames_gate] 1203
+    expect_equal track_frames_gate [dict get $figures track_frames_gate] 46
 }
 
 case netlists_added_other_order {
@@ -98,6 +100,26 @@ case figures_name_the_netlist {
     expect_error "short gate run" {^gate frames} {
         logic::figures [list rtl [printed frames_clean] gate [printed frames_short]] \
             [list rtl [printed reset_clean] gate [printed reset_clean]] 1200
+    }
+}
+
+case no_track_frame_fails {
+    expect_error "track_frames = 0" {no track frame} {logic::frame_run [printed frames_no_track] 1200}
+}
+
+case missing_track_count_fails {
+    expect_error "no track_frames line" {track_frames is printed 0 times} {
+        logic::frame_run [printed frames_track_missing] 1200
+    }
+}
+
+case reset_without_changes_fails {
+    expect_error "reset_changes = 0" {no output change} {logic::reset_run [printed reset_no_changes]}
+}
+
+case reset_missing_changes_fails {
+    expect_error "no reset_changes line" {reset_changes is printed 0 times} {
+        logic::reset_run [printed reset_changes_missing]
     }
 }
 

@@ -221,6 +221,33 @@ case inl_errors {
     expect_error "word in values" {not a number} {measure::inl {0 1e-6 2e-6} {0.1 x 0.3}}
 }
 
+# line: an exact line, a negative slope, a scattered set whose fit is known by hand
+case line_exact {
+    lassign [measure::line {0 10e-6 20e-6} {0.01 0.51 1.01}] intercept slope
+    expect_near "intercept" $intercept 0.01 1e-12
+    expect_relative "slope" $slope 50e3 1e-9
+}
+
+case line_falling {
+    lassign [measure::line {0 10e-6 20e-6} {1.01 0.51 0.01}] intercept slope
+    expect_near "intercept" $intercept 1.01 1e-12
+    expect_relative "slope" $slope -50e3 1e-9
+}
+
+case line_scattered {
+    # points 0/1, 1/2, 2/2 give slope 0.5 and intercept 7/6
+    lassign [measure::line {0 1 2} {1 2 2}] intercept slope
+    expect_near "intercept" $intercept [expr {7.0 / 6}] 1e-12
+    expect_near "slope" $slope 0.5 1e-12
+}
+
+case line_errors {
+    expect_error "mismatched lengths" {abscissae but} {measure::line {0 1 2} {1 2}}
+    expect_error "one point" {at least 2} {measure::line {0} {1}}
+    expect_error "equal abscissae" {no slope} {measure::line {1 1 1} {0 1 2}}
+    expect_error "word in values" {not a number} {measure::line {0 1 2} {0 x 2}}
+}
+
 # phase_margin: analytic loops on a log grid
 proc log_grid {first_decade last_decade per_decade} {
     set frequencies {}

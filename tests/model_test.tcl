@@ -187,6 +187,100 @@ case frames_no_step {
     expect_error "no step" {compare::frames [model_text $model_reads] [frames_data frames_flat $reads] {RT 50e3}} *plausible*
 }
 
+# Track and the 63-cycle hold: one read each, referred through the model's Rt
+set cases_dir [file join $here cases]
+
+proc case_data {name} {
+    return [measure::load [file join $::cases_dir model_$name]]
+}
+
+proc case_text {name} {
+    return [text_of [file join $::cases_dir model_$name]]
+}
+
+proc modes {printed track hold63 {rt 49.4e3}} {
+    return [compare::modes [case_text $printed] [case_data $track] [case_data $hold63] [list RT $rt] 11.0e-6]
+}
+
+case modes_known {
+    set result [modes modes.log track.dat hold63.dat]
+    expect_near track_transistor_ua [dict get $result track_transistor_ua] [expr {0.530 / 49.4e3 * 1e6}] 1e-9
+    expect_near track_model_ua [dict get $result track_model_ua] [expr {0.5312 / 49.4e3 * 1e6}] 1e-9
+    expect_near track_agree_na [dict get $result track_agree_na] 24.291498 1e-5
+    expect_near track_null_miss_na [dict get $result track_null_miss_na] 607.287449 1e-5
+    expect_near hold63_transistor_na [dict get $result hold63_transistor_na] -14.170040 1e-5
+    expect_near hold63_model_na [dict get $result hold63_model_na] -10.121457 1e-5
+    expect_near hold63_agree_na [dict get $result hold63_agree_na] 4.048583 1e-5
+    expect_near hold63_null_miss_na [dict get $result hold63_null_miss_na] 14.170040 1e-5
+}
+
+# Model and transistors swapped: the agreement keeps its size, the null model's miss follows
+# the transistors
+case modes_swapped {
+    set result [modes modes_swapped.log track_swapped.dat hold63_swapped.dat]
+    expect_near track_agree_na [dict get $result track_agree_na] 24.291498 1e-5
+    expect_near track_transistor_ua [dict get $result track_transistor_ua] [expr {0.5312 / 49.4e3 * 1e6}] 1e-9
+    expect_near track_null_miss_na [dict get $result track_null_miss_na] [expr {0.0312 / 49.4e3 * 1e9}] 1e-5
+    expect_near hold63_agree_na [dict get $result hold63_agree_na] 4.048583 1e-5
+    expect_near hold63_null_miss_na [dict get $result hold63_null_miss_na] 10.121457 1e-5
+}
+
+case modes_model_rt {
+    # the model's Rt refers both differences, so halving it doubles them
+    set result [modes modes.log track.dat hold63.dat 24.7e3]
+    expect_near track_agree_na [dict get $result track_agree_na] 48.582996 1e-5
+    expect_near hold63_agree_na [dict get $result hold63_agree_na] 8.097166 1e-5
+    expect_near hold63_transistor_na [dict get $result hold63_transistor_na] -28.340081 1e-5
+}
+
+case modes_broken_printout {
+    expect_error "no hold63 read" {modes modes_no_hold63.log track.dat hold63.dat} *read_hold63\ 0\ times*
+    expect_error "track read twice" {modes modes_track_twice.log track.dat hold63.dat} *read_track\ 2\ times*
+    expect_error "garbled track read" {modes modes_garbled.log track.dat hold63.dat} *number*
+    expect_error "nan track read" {modes modes_not_a_number.log track.dat hold63.dat} *non-finite*
+}
+
+case modes_broken_waves {
+    expect_error "track run too short" {modes modes.log track_ends_early.dat hold63.dat} *outside\ the\ scale*
+    expect_error "no vref" {modes modes.log track.dat hold63_no_vref.dat} *v(vref)*
+    expect_error "missing file" {modes modes.log track_missing.dat hold63.dat} *track_missing*
+}
+
+case modes_bad_rt {
+    expect_error "zero Rt" {modes modes.log track.dat hold63.dat 0} *not\ positive*
+    expect_error "garbled Rt" {modes modes.log track.dat hold63.dat 49k} *number*
+    expect_error "no Rt" {compare::modes [case_text modes.log] [case_data track.dat] [case_data hold63.dat] {} 11.0e-6} *RT*
+}
+
+# Core fixture left in WAKE: the last microsecond before the read, sign as I_B0 - I_track
+case track_fixture_known {
+    set figures [model::track_figures [case_data track_fixture.dat]]
+    expect_near TRACK [dict get $figures TRACK] 757e-9 1e-13
+}
+
+case track_fixture_broken {
+    expect_error "ends early" {model::track_figures [case_data track_fixture_ends_early.dat]} *outside\ the\ scale*
+    expect_error "no current" {model::track_figures [case_data track.dat]} *i(vy)*
+}
+
+# Droop rate at 85 C: the corner's own when the corner is hot
+case droop_at_hot_corner {
+    set parameters {DROOP -2e-4 droop_at_-20 -1e-6}
+    expect_near own [model::droop_at $parameters 85 85] -2e-4 1e-15
+    expect_near cold [model::droop_at $parameters 85 -20] -1e-6 1e-15
+}
+
+case droop_at_other_corner {
+    set parameters {DROOP -4e-8 droop_at_-20 -1.5e-7 droop_at_85 -1.1e-5}
+    expect_near hot [model::droop_at $parameters 27 85] -1.1e-5 1e-15
+    expect_near own [model::droop_at $parameters 27 27] -4e-8 1e-15
+}
+
+case droop_at_missing {
+    expect_error "no hot droop" {model::droop_at {DROOP -4e-8} 27 85} *85\ C*
+    expect_error "garbled hot droop" {model::droop_at {DROOP -4e-8 droop_at_85 fast} 27 85} *number*
+}
+
 proc parameters_with {extra} {
     return [dict merge {RT 49.4e3 VOS -0.4e-3 vos_tia -0.39e-3 VREF 1.55 TRACK 757e-9 INJ_0 15e-9 INJ_5 16e-9 INJ_10 14e-9
         TAU_READ 0.2e-6 TAU_WAKE 0.3e-6 OUT_SLEEP 1.4 VREF_SLEEP 2.8} $extra]
@@ -220,6 +314,15 @@ case droop_spread_cold {
     expect_near droop_spread_na [dict get $lines droop_spread_na] 4.0 1e-9
     expect_near rt_kohm [dict get $lines rt_kohm] 49.4 1e-9
     expect_near vos_mv [dict get $lines vos_mv] -0.4 1e-9
+}
+
+case svh_extra_names {
+    set file [file join $::scratch extra.svh]
+    model::svh [parameters_with {DROOP -1e-5 DROOP_85 -2.5e-4}] $file {DROOP_85}
+    if {![regexp -line {^localparam real DROOP_85 = -2\.500000e-04;$} [text_of $file]]} {
+        error "no DROOP_85 line in [text_of $file]"
+    }
+    expect_error "no hot droop" {model::svh [parameters_with {DROOP -1e-5}] $file {DROOP_85}} *DROOP_85*
 }
 
 case svh_missing_parameter {
@@ -283,6 +386,37 @@ case printed_missing {
 
 case printed_known {
     expect_near offset [model::printed "offset_mv = 0.2\noffset_signed_mv = -0.2\n" offset_signed_mv] -0.2 1e-12
+}
+
+# The model itself in Icarus on the two modes, against its equations. The hot droop is ten
+# times the corner's, so an instance that took the wrong one is seen.
+case model_modes_known {
+    set folder [run_folder icarus]
+    model::svh {RT 50e3 VOS 1e-3 VREF 1.5 TRACK 0.5e-6 INJ_0 0 INJ_5 0 INJ_10 20e-9 DROOP -1e-5
+        TAU_READ 0.2e-6 TAU_WAKE 0.3e-6 OUT_SLEEP 0 VREF_SLEEP 0 DROOP_85 -1e-4} [file join $folder model_params.svh] {DROOP_85}
+    set text [model::icarus $folder frames_tb frames_tb [list model/afe_model.sv model/frames_tb.sv]]
+    set reads [compare::printed_values $text {read_track read_hold63 read_pedestal}]
+
+    # VOS + RT (i_in + TRACK) in WAKE, VOS - RT (INJ_10 + droop t) after the hold
+    expect_near read_track [dict get $reads read_track] [expr {1e-3 + 50e3 * 10.5e-6}] 1e-6
+    expect_near read_hold63 [dict get $reads read_hold63] [expr {1e-3 - 50e3 * (20e-9 - 1e-4 * 31.5e-6)}] 3e-6
+    expect_near read_pedestal [dict get $reads read_pedestal] [expr {1e-3 - 50e3 * (20e-9 - 1e-5 * 13.9e-6)}] 3e-6
+}
+
+# The zero-signal WAKE run made from the fixture deck
+case track_deck {
+    with_bench_environment {
+        set deck [model::deck benches/model/fixture.sp $::scratch block_track {dark 0u} [model::track_edits]]
+        set text [text_of $deck]
+    }
+    foreach line {"vsample sample_in 0 0" "vhold hold_in 0 0" "tran 10n 11.1u uic" ".param dark=0u"} {
+        if {[string first "$line\n" $text] < 0} {
+            error "no \"$line\" in the deck"
+        }
+    }
+    if {[string first "6.001u" $text] >= 0} {
+        error "the deck still samples"
+    }
 }
 
 finish

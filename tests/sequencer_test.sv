@@ -4,7 +4,7 @@
 module sequencer_test;
 
   localparam real Period    = 500.0;
-  localparam int  MaxCycles = 400;
+  localparam int  MaxCycles = 2000;
 
   // Frame timing from the state table, counted in clk cycles
   localparam int WakeCycles   = 10;
@@ -13,19 +13,23 @@ module sequencer_test;
   localparam int ReadCycles   = 8;
   localparam int FrameCycles  = SampleCycles + HoldCycles + ReadCycles;
 
-  logic clk   = 1'b0;
-  logic rst_n;
-  logic en    = 1'b0;
-  wire  pwr_on, sample, hold, valid;
+  logic       clk   = 1'b0;
+  logic       rst_n;
+  logic       en    = 1'b0;
+  logic       track = 1'b0;
+  logic [5:0] hold_cycles = 6'(HoldCycles);
+  wire        pwr_on, sample, hold, valid;
 
   sequencer dut (
-    .clk    (clk),
-    .rst_n  (rst_n),
-    .en     (en),
-    .pwr_on (pwr_on),
-    .sample (sample),
-    .hold   (hold),
-    .valid  (valid)
+    .clk         (clk),
+    .rst_n       (rst_n),
+    .en          (en),
+    .track       (track),
+    .hold_cycles (hold_cycles),
+    .pwr_on      (pwr_on),
+    .sample      (sample),
+    .hold        (hold),
+    .valid       (valid)
   );
 
   always #(Period / 2) clk = ~clk;
@@ -98,18 +102,33 @@ module sequencer_test;
     return width;
   endfunction
 
+  function automatic int floored(input int value);
+    return value < 4 ? 4 : value;
+  endfunction
+
   // Cycle by cycle comparison of one or more frames against the state table
   // The window runs from the edge that captured en to a few cycles after the last frame.
-  function automatic string compare_frames(input int en_first, input int frames);
+  // The first frame holds for first_hold cycles and every later one for later_hold.
+  function automatic string compare_frames(input int en_first, input int frames,
+                                           input int first_hold = HoldCycles,
+                                           input int later_hold = -1);
     int   start = en_first + 1 + WakeCycles;
-    int   stop  = start + frames * FrameCycles;
+    int   stop, frame_start, frame_hold, frame;
     logic want_sample, want_hold, want_valid, want_pwr_on;
-    int   phase;
+    if (later_hold < 0) later_hold = first_hold;
+    stop = start + frames * (SampleCycles + ReadCycles) + first_hold + (frames - 1) * later_hold;
+    frame_start = start;
+    frame_hold  = first_hold;
+    frame       = 1;
     for (int i = en_first; i < stop + 4; i++) begin
-      phase       = (i - start) % FrameCycles;
-      want_sample = i >= start && i < stop && phase < SampleCycles;
+      if (frame < frames && i >= frame_start + SampleCycles + frame_hold + ReadCycles) begin
+        frame_start += SampleCycles + frame_hold + ReadCycles;
+        frame_hold = later_hold;
+        frame++;
+      end
+      want_sample = i >= start && i < stop && i - frame_start < SampleCycles;
       want_hold   = i >= start && i < stop;
-      want_valid  = i >= start && i < stop && phase >= SampleCycles + HoldCycles;
+      want_valid  = i >= start && i < stop && i - frame_start >= SampleCycles + frame_hold;
       want_pwr_on = bit_at(i, En) || (i >= en_first + 2 && i < stop);
       if (trace[i][PwrOn:Sample] !== {want_pwr_on, want_valid, want_hold, want_sample})
         return $sformatf("cycle %0d: pwr_on valid hold sample = %b, expected %b", i,
@@ -119,8 +138,46 @@ module sequencer_test;
     return "";
   endfunction
 
+  // Cycle by cycle comparison of a track frame
+  // valid rises where SAMPLE would and falls at the edge that sees en_sync low, two
+  // edges after the one that first took en low, and it is high for one cycle at least.
+  function automatic string compare_track(input int en_first, input int en_last);
+    int   start = en_first + 1 + WakeCycles;
+    int   stop  = en_last + 2 > start + 1 ? en_last + 2 : start + 1;
+    logic want_valid, want_pwr_on;
+    for (int i = en_first; i < stop + 4; i++) begin
+      want_valid  = i >= start && i < stop;
+      want_pwr_on = bit_at(i, En) || (i >= en_first + 2 && i < stop);
+      if (trace[i][PwrOn:Sample] !== {want_pwr_on, want_valid, 2'b00})
+        return $sformatf("cycle %0d: pwr_on valid hold sample = %b, expected %b", i,
+                         trace[i][PwrOn:Sample], {want_pwr_on, want_valid, 2'b00});
+    end
+    return "";
+  endfunction
+
+  // One frame with the enable dropped after three cycles, checked against the table
+  task automatic single_frame(input int value, input string name);
+    int frame_en, sample_rise, valid_rise;
+    string mismatch;
+    hold_cycles = 6'(value);
+    next_slot(2);
+    en = 1'b1;
+    frame_en = edges + 1;
+    next_slot(3);
+    en = 1'b0;
+    next_slot(WakeCycles + SampleCycles + floored(value) + ReadCycles + 6);
+    sample_rise = first_rise(Sample, frame_en);
+    valid_rise  = first_rise(Valid, frame_en);
+    score(valid_rise - sample_rise - SampleCycles == floored(value), {name, ": HOLD length"},
+          $sformatf("HOLD lasted %0d cycles, expected %0d", valid_rise - sample_rise - SampleCycles,
+                    floored(value)));
+    mismatch = compare_frames(frame_en, 1, floored(value));
+    score(mismatch == "", {name, ": frame matches the state table"}, mismatch);
+  endtask
+
   // Stimulus and checks
   int    frame_en, pair_en, idle_from, idle_count, sample_rise, valid_rise, hold_rise;
+  int    track_en, track_last, change_en;
   string mismatch;
 
   initial begin
@@ -206,12 +263,118 @@ module sequencer_test;
     score(first_rise(Hold, sample_rise + 2 * FrameCycles) < 0,
           "no third frame after en fell");
 
+    // Hold lengths, the shortest ones floored at 4
+    single_frame(0, "hold_cycles 0");
+    single_frame(1, "hold_cycles 1");
+    single_frame(3, "hold_cycles 3");
+    single_frame(4, "hold_cycles 4");
+    single_frame(5, "hold_cycles 5");
+    single_frame(37, "hold_cycles 37");
+    single_frame(63, "hold_cycles 63");
+
+    // Track frame
+    hold_cycles = 6'(HoldCycles);
+    track = 1'b1;
+    next_slot(2);
+    en = 1'b1;
+    track_en = edges + 1;
+    next_slot(WakeCycles + 25);
+    en = 1'b0;
+    track_last = edges + 1;
+    next_slot(10);
+    mismatch = compare_track(track_en, track_last);
+    score(mismatch == "", "track frame: WAKE phases, valid from the WAKE count until en falls",
+          mismatch);
+    idle_count = gated_edges;
+    next_slot(8);
+    score(gated_edges == idle_count, "gated clock stopped after a track frame",
+          $sformatf("%0d gated edges", gated_edges - idle_count));
+
+    // Track frame with en dropped inside WAKE
+    en = 1'b1;
+    track_en = edges + 1;
+    next_slot(3);
+    en = 1'b0;
+    track_last = edges + 1;
+    next_slot(WakeCycles + 8);
+    mismatch = compare_track(track_en, track_last);
+    score(mismatch == "", "track frame with en dropped in WAKE: valid for one cycle", mismatch);
+
+    // track falling while en is high keeps the track frame
+    en = 1'b1;
+    track_en = edges + 1;
+    next_slot(WakeCycles + 5);
+    track = 1'b0;
+    next_slot(12);
+    en = 1'b0;
+    track_last = edges + 1;
+    next_slot(10);
+    mismatch = compare_track(track_en, track_last);
+    score(mismatch == "", "track falling while en is high: the track frame goes on", mismatch);
+
+    // track rising while en is high keeps the frames
+    en = 1'b1;
+    change_en = edges + 1;
+    next_slot(WakeCycles + 6);
+    track = 1'b1;
+    next_slot(FrameCycles + 2);
+    en = 1'b0;
+    next_slot(FrameCycles + 10);
+    mismatch = compare_frames(change_en, 2);
+    score(mismatch == "", "track rising while en is high: the frames go on", mismatch);
+
+    // ... and counts from the next enable
+    en = 1'b1;
+    track_en = edges + 1;
+    next_slot(WakeCycles + 4);
+    en = 1'b0;
+    track_last = edges + 1;
+    track = 1'b0;
+    next_slot(10);
+    mismatch = compare_track(track_en, track_last);
+    score(mismatch == "", "track taken at the next enable", mismatch);
+
+    // hold_cycles changed in the HOLD of the first frame shows in the second
+    en = 1'b1;
+    change_en = edges + 1;
+    next_slot(WakeCycles + SampleCycles + 6);
+    hold_cycles = 6'd6;
+    next_slot(HoldCycles + ReadCycles + 2);
+    en = 1'b0;
+    next_slot(SampleCycles + 6 + ReadCycles + 10);
+    mismatch = compare_frames(change_en, 2, HoldCycles, 6);
+    score(mismatch == "", "hold_cycles changed in HOLD: the next HOLD takes it", mismatch);
+
+    // hold_cycles changed in SAMPLE shows in the same frame
+    en = 1'b1;
+    change_en = edges + 1;
+    next_slot(WakeCycles + 2);
+    hold_cycles = 6'd2;
+    next_slot(3);
+    en = 1'b0;
+    next_slot(SampleCycles + 4 + ReadCycles + 10);
+    mismatch = compare_frames(change_en, 1, 4);
+    score(mismatch == "", "hold_cycles changed in SAMPLE: this HOLD takes it, floored", mismatch);
+    hold_cycles = 6'(HoldCycles);
+
+    // A frame after the mode changes
+    en = 1'b1;
+    frame_en = edges + 1;
+    next_slot(3);
+    en = 1'b0;
+    next_slot(WakeCycles + FrameCycles + 6);
+    mismatch = compare_frames(frame_en, 1);
+    score(mismatch == "", "plain frame after the mode changes", mismatch);
+
     // Whole-run properties
     begin
-      int bad_rise, bad_split, unknown;
+      int bad_rise, bad_split, unknown, bad_pair, bad_entry, bad_valid;
       bad_rise  = -1;
       bad_split = -1;
       unknown   = -1;
+      bad_pair  = -1;
+      bad_entry = -1;
+      bad_valid = -1;
       for (int i = 5; i < edges && i < MaxCycles; i++) begin
         if ($isunknown(trace[i]) && unknown < 0) unknown = i;
         if (bit_at(i, Sample) && !bit_at(i - 1, Sample) && bit_at(i - 1, Hold)
@@ -219,13 +382,26 @@ module sequencer_test;
         if (!bit_at(i, Sample) && bit_at(i - 1, Sample)
             && trace[i][PwrOn:Hold] !== trace[i - 1][PwrOn:Hold] && bad_split < 0)
           bad_split = i;
+        if (((bit_at(i, Sample) && !bit_at(i, Hold)) || (bit_at(i, Hold) && !bit_at(i, PwrOn)))
+            && bad_pair < 0)
+          bad_pair = i;
+        if (bit_at(i, Hold) && !bit_at(i, Sample) && !bit_at(i - 1, Hold) && bad_entry < 0)
+          bad_entry = i;
+        if (bit_at(i, Valid) && (bit_at(i, Sample) || !bit_at(i, PwrOn)) && bad_valid < 0)
+          bad_valid = i;
       end
       score(unknown < 0, "no unknown output after reset", $sformatf("cycle %0d", unknown));
       score(bad_rise < 0, "hold never falls while sample rises", $sformatf("cycle %0d", bad_rise));
       score(bad_split < 0, "only sample changes when sample falls",
             $sformatf("cycle %0d", bad_split));
+      score(bad_pair < 0, "sample only with hold, hold only with pwr_on",
+            $sformatf("cycle %0d", bad_pair));
+      score(bad_entry < 0, "HOLD entered only from SAMPLE", $sformatf("cycle %0d", bad_entry));
+      score(bad_valid < 0, "valid never with sample or without pwr_on",
+            $sformatf("cycle %0d", bad_valid));
       score(late_changes == 0, "sample, hold and valid change only at clk edges",
             $sformatf("%0d late changes", late_changes));
+      score(edges < MaxCycles, "the run fits the cycle log", $sformatf("%0d edges", edges));
     end
 
     // Reset in the middle of a frame

@@ -114,7 +114,9 @@ lassign [read_spice $output] first header instances lines
 check "first line says which script wrote the file" \
     {[string match "\\**spice_netlist.tcl*" $first]} $first
 check "subckt ports in order" \
-    {$header eq {sequencer clk rst_n en pwr_on sample hold valid vddd vss}} $header
+    {[join $header] eq [join {sequencer clk rst_n en track hold_cycles_0 hold_cycles_1 hold_cycles_2
+                              hold_cycles_3 hold_cycles_4 hold_cycles_5 pwr_on sample hold valid vddd vss}]} \
+    $header
 
 set bad_shape {}
 set element_lines {}
@@ -151,7 +153,8 @@ set gclk [node_at $kit $gate GCLK]
 set gate_enable [node_at $kit $gate GATE]
 check "clock gate CLK is clk" {[node_at $kit $gate CLK] eq "clk"} $gate
 check "clock gate GATE is internal logic" \
-    {$gate_enable ni {clk rst_n en pwr_on sample hold valid vddd vss ""}} $gate
+    {$gate_enable ni {clk rst_n en track pwr_on sample hold valid vddd vss ""}
+     && ![string match hold_cycles_* $gate_enable]} $gate
 check "clock gate supplies" \
     {[node_at $kit $gate VDD] eq "vddd" && [node_at $kit $gate VSS] eq "vss"} $gate
 
@@ -181,6 +184,7 @@ dict for {name flop} $flops {
 check "dfrbp_1 CLK carries clk or the gated clock, RESET_B carries rst_n" \
     {[llength $misplaced] == 0 && [dict size $flops] > 0} $misplaced
 check "two flops on the free-running clock" {[llength $free_running] == 2} $free_running
+check "at most 14 flops" {[dict size $flops] <= 14} "[dict size $flops] flops"
 check "every other flop on the gated clock" \
     {[llength $gated] == [dict size $flops] - 2 && [llength $gated] > 0} "[llength $gated] gated"
 
@@ -204,6 +208,90 @@ foreach output {sample hold valid} {
     }
 }
 check "sample, hold and valid are flop Q pins" {[llength $unregistered] == 0} $unregistered
+
+# Mode inputs
+# track and hold_cycles change at any time against clk, so they may reach the D pins of
+# count flops only, and track one flop alone. A change at a clock edge then tears the
+# count at most, never the state. The cones are traced in the synthesised JSON.
+package require json
+set design [json::json2dict [text_of $netlist]]
+set module [dict get $design modules sequencer]
+set loads [dict create]
+dict for {name cell} [dict get $module cells] {
+    dict for {pin bits} [dict get $cell connections] {
+        if {[dict get $cell port_directions $pin] eq "input"} {
+            foreach bit $bits {
+                dict lappend loads $bit [list $name $pin]
+            }
+        }
+    }
+}
+set labels [dict create]
+dict for {name info} [dict get $module netnames] {
+    set bits [dict get $info bits]
+    if {[dict exists $info hide_name] && [dict get $info hide_name]} {
+        continue
+    }
+    set index 0
+    foreach bit $bits {
+        dict set labels $bit [expr {[llength $bits] > 1 ? "$name\[$index\]" : $name}]
+        incr index
+    }
+}
+set output_bits {}
+foreach port {pwr_on sample hold valid} {
+    lappend output_bits {*}[dict get $module ports $port bits]
+}
+
+# Flops whose D pin a port reaches through logic, by their Q net; any other sequential
+# pin or output port reached is listed apart
+proc mode_cone {module loads labels output_bits port} {
+    set queue [dict get $module ports $port bits]
+    set seen [dict create]
+    set flops {}
+    set stray {}
+    while {[llength $queue] > 0} {
+        set queue [lassign $queue bit]
+        if {[dict exists $seen $bit]} {
+            continue
+        }
+        dict set seen $bit 1
+        if {$bit in $output_bits} {
+            lappend stray "output bit $bit"
+        }
+        if {![dict exists $loads $bit]} {
+            continue
+        }
+        foreach load [dict get $loads $bit] {
+            lassign $load name pin
+            set cell [dict get $module cells $name]
+            set type [dict get $cell type]
+            if {$type eq "sg13g2_dfrbp_1" && $pin eq "D"} {
+                set q [lindex [dict get $cell connections Q] 0]
+                lappend flops [expr {[dict exists $labels $q] ? [dict get $labels $q] : "net $q"}]
+            } elseif {$type eq "sg13g2_dfrbp_1" || $type eq "sg13g2_lgcp_1"} {
+                lappend stray "$type $pin"
+            } else {
+                dict for {out bits} [dict get $cell connections] {
+                    if {[dict get $cell port_directions $out] eq "output"} {
+                        lappend queue {*}$bits
+                    }
+                }
+            }
+        }
+    }
+    return [list [lsort -unique $flops] [lsort -unique $stray]]
+}
+
+lassign [mode_cone $module $loads $labels $output_bits track] track_flops track_stray
+check "track reaches the D pin of count\[5\] alone" \
+    {[llength $track_flops] == 1 && [lindex $track_flops 0] eq "count\[5\]" && [llength $track_stray] == 0} \
+    "$track_flops $track_stray"
+lassign [mode_cone $module $loads $labels $output_bits hold_cycles] hold_flops hold_stray
+set not_count [lsearch -all -inline -not -glob $hold_flops {count\[*\]}]
+check "hold_cycles reaches count flops alone" \
+    {[llength $hold_flops] > 0 && [llength $not_count] == 0 && [llength $hold_stray] == 0} \
+    "$hold_flops $hold_stray"
 
 # Hand-made netlist with pins listed out of kit order
 set output $out_dir/swapped.spice

@@ -8,7 +8,7 @@ vpwr pwr 0 pwl(0 0 20u 0 20.01u {vdd})
 vpwr_b pwr_b 0 pwl(0 0 0.5u {vdd} 20u {vdd} 20.01u 0)
 
 xbias vdd 0 pwr pwr_b ibn_in ibp_in ibn_mem ibn_amp vref vbp_track bias
-xtia vdd 0 y vref out ibn_amp pwr tia
+xtia vdd 0 y vref out ibn_amp pwr pwr_b tia
 
 * the memory node's capacitance at the summing node, and the signal drawn from it
 cy y 0 0.2p
