@@ -32,12 +32,6 @@ rgset gset g 1e9 noisy=0
 * ngspice refuses .noise under KLU, so pin Sparse 1.3
 .options sparse
 
-* The beta multiplier also has a zero-current solution and its wake timer a latch-like one, and at
-* slow and typical the operating point fell into them. Start it near the running state.
-.nodeset v(xloops.xbias.nb)=0.85 v(xloops.xbias.nbf)=0.85 v(xloops.xbias.nd)=0.85
-.nodeset v(xloops.xbias.pb)={vdd-1.1} v(xloops.xbias.pbf)={vdd-1.1} v(xloops.xbias.pd)={vdd-1.1}
-.nodeset v(xloops.xbias.t)={vdd} v(g)={vdd-1.3}
-
 .control
 set num_threads=1
 

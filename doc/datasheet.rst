@@ -70,12 +70,12 @@ Pins
    * - ``out``
      - output
      - analog
-     - ``vref`` to ``vref`` + 1.1 V
+     - ``vref`` to ``vref`` + 1.1 V, ``vss`` in SLEEP
      - ``vref`` + Rt times the signal current, into up to 5 pF, valid while ``valid`` is high
    * - ``vref``
      - output
      - analog
-     - 1.35 V (slow) to 1.67 V (fast)
+     - 1.35 V (slow) to 1.67 V (fast), ``vss`` in SLEEP
      - the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by
        1.5 pF to ``vdd`` inside
    * - ``clk``
@@ -93,6 +93,18 @@ Pins
      - logic
      - ``vddd``
      - a rising edge starts a frame, and frames follow back to back while it stays high
+   * - ``track``
+     - input
+     - logic
+     - ``vddd``
+     - high for track mode, low for frames; read when the enable leaves SLEEP, static while
+       ``en`` is high
+   * - ``hold_cycles[5:0]``
+     - input
+     - logic
+     - ``vddd``
+     - HOLD length in clock cycles, 4 to 63 (values below 4 give 4), static while ``en`` is
+       high; tie to 20 (010100) for the default frame
    * - ``valid``
      - output
      - logic
@@ -212,7 +224,7 @@ back.
      - 0
      - 0
      - 0
-     - not driven
+     - parked at ``vss`` with ``vref``
    * - WAKE
      - 10 after synchronisation (5 us)
      - on
@@ -232,7 +244,7 @@ back.
      - 0
      - ``vref``
    * - HOLD
-     - 20 (10 us)
+     - ``hold_cycles``, 4 to 63 (2 to 31.5 us), 20 by default
      - off
      - off
      - on
@@ -249,9 +261,20 @@ back.
      - 1
      - 1
      - ``vref`` + Rt times the signal
+   * - TRACK
+     - until ``en`` falls, after the WAKE count
+     - on
+     - off
+     - on
+     - 0
+     - 0
+     - 1
+     - ``vref`` + Rt times the whole photocurrent
 
-In WAKE the memory gate sits on ``vbp_track``, a replica that makes M1 source exactly the standing
-current, so ``out`` follows the whole photocurrent and the dark level can be read there. HOLD and
+In WAKE the memory gate sits on ``vbp_track``, a replica of M1 and its cascode with its drain
+held as the memory amplifier holds M1's, so M1 sources the standing current I_B0 to within about
+0.1 uA, and ``out`` follows the whole photocurrent. TRACK keeps that configuration and raises
+``valid`` (see Modes below). HOLD and
 READ share one analog configuration, so ``x`` never floats while light may arrive, and READ only
 raises ``valid``. The phase driver closes S1 only after S0 and S2 have opened, and S0 or S2 only
 after S1 has opened. In SLEEP the input clamp holds ``in`` at ``vss``, and until ``vddd`` is present
@@ -271,14 +294,24 @@ the phase driver keeps the SLEEP configuration.
    with 10 uA of dark current throughout and 10 uA of signal from 14 us, inside HOLD. ``out`` reads the signal in READ and drifts once the frame
    has ended.
 
-Outputs in SLEEP
-----------------
+SLEEP and wake
+--------------
 
-In SLEEP the op-amp and the bias are off, so neither ``out`` nor ``vref`` is driven. With its
-5 uA sink off, ``vref`` is pulled towards ``vdd`` through the replica diode and its rppd level
-shift, while ``out`` drifts down from its last read. The table Outputs in SLEEP below gives both levels at the
-end of each frame run, about 14 us after READ. A converter must take ``out`` and ``vref`` only
-while ``valid`` is high. The specification sets no level for them in SLEEP.
+In SLEEP the bias, the op-amp and the input stage are off, the input clamp holds ``in`` at
+``vss``, and ``out`` and ``vref`` are parked at ``vss`` by two clamps that close at SLEEP entry.
+The charge of the load and of ``vref``'s filter is taken then, in about 0.1 us, so neither pin
+drifts into the power-down window however long SLEEP lasts, and a converter that keeps
+converting sees both pins equal. The ``vref`` replica is cut in SLEEP, so the clamp draws no
+current. ``vdd`` then draws only leakage, a few nA at fast.
+
+The bias lines that reach I_B0, ``vref`` and the op-amp are filtered by 0.5 MOhm of rppd and
+5 pF of cap_cmim behind their mirror gates (a 64 kHz corner), each fed by its own diode rather
+than by the beta multiplier's nodes. The filters cannot hold their charge through a long
+SLEEP, so they start from the rails at every wake. For the first microsecond or so an RC timer
+from ``pwr_b`` adds 25 uA through each filter diode and onto the memory gate's replica, and then
+keeps the filter resistors bypassed for about another microsecond, so that every line has
+settled before SAMPLE. The wake time from the enable edge therefore does not depend on how long
+the channel slept, nor on where the filter nodes start.
 
 .. include:: datasheet_tables.rst
 

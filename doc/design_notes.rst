@@ -178,12 +178,141 @@ core with its summing node held is within a few pA of what the whole channel sho
 op-amp holds ``y`` to within its offset. The ``model`` bench now lists its agreement figures
 under ``as_printed``.
 
-The reset test on the RTL is the weaker one
--------------------------------------------
+Both reset-test netlists now see a missing reset
+------------------------------------------------
 
-In Icarus the RTL's ``case`` default sends an unknown state to SLEEP at the first clock edge,
-so the RTL run of ``reset_unknown`` cannot show a flop that lacks its reset. The gate netlist
-keeps the unknown, and a trial with the reset taken off ``valid`` gave 406 unknown outputs
-there with ``en`` low and 11 with ``en`` high. That trial was a scratch copy, not a kept fault.
-The ``logic`` bench runs the reset test on both netlists, and the gate netlist is the one that
-can catch such a slip.
+In Icarus the first RTL's ``case`` default sent an unknown state to SLEEP at the first clock
+edge, so its run of ``reset_unknown`` could not show a flop that lacked its reset, and only the
+gate netlist could. The sequencer with the modes has no ``case`` default: its state is the
+outputs behind one awake bit, decoded bit by bit. A scratch trial with the awake flop left
+unreset gave 4,045 unknown outputs on the RTL and 4,479 on the gates with ``en`` low. The test
+now also looks at the outputs 1 ps after every change, not only after each clock edge, so an
+unknown from the combinational ``pwr_on`` between edges counts too.
+
+Line filters on the beta multiplier's own nodes
+-----------------------------------------------
+
+The first filters for the bias lines put 0.5 MOhm and 5 pF behind ``pb`` and ``nb`` and
+bypassed the resistors for a while after ``pwr`` rose. Through the bypass the beta multiplier
+had to charge 10 pF itself, and its loop gain near one made it settle over about 3 us. ``wake``
+read 13.5 us at typical and ``pedestal`` 557 nA, since I_B0 was still moving through HOLD. Each
+filtered line now has its own diode fed from the beta multiplier (``mfp`` and ``mfn``, six unit
+fingers at 30 uA), and the filter sits between that diode and the mirror gates.
+
+The filters made wake slow at slow
+----------------------------------
+
+With the filters on their own diodes, the op-amp's bias and the memory gate both waited for
+the filter nodes to slew from the rails, where a diode is at its weakest, and ``wake`` read
+3.9 us at slow against 2.9 us before. A boost phase now adds 25 uA through each diode and
+from ``vbp_track`` while the filters slew, and the bypass stays closed for a while after the
+boost to settle them. The two times come from one RC timer. Its timing is narrow: with the
+boost ending at the wrong moment the slow corner read 3.1 to 3.6 us, because the memory gate
+then overshot and the transimpedance stage had to recover from its lower rail.
+
+A current-charged timer broke the noise bench's operating point
+---------------------------------------------------------------
+
+The first timer charged a 0.15 pF node from a bias mirror. In a DC operating point that node
+sits at ``vdd`` with nothing but a transistor at zero current to define it, Newton failed
+through every stepping, and the transient fallback stopped short with the boost and bypass
+still on, so ``noise`` lost its operating point at every corner. The timer now falls from
+``vdd`` through 0.5 MOhm of rppd into ``pwr_b``, so its DC value is ``vss`` and no operating
+point leaves the boost on, and a PMOS holds it at ``vdd`` in SLEEP so that a short SLEEP still
+starts it from the top. The boost switches also park the mirror gates rather than open the
+drains, so no node floats while the boost is off.
+
+The end of the boost stopped a transient
+----------------------------------------
+
+``wake_filter`` at typical, with the filters started at ``vdd``, stopped 1 us after the
+enable edge with "timestep too small" on ``in``, where the boost current of 25 uA fell in a
+few nanoseconds. The switches that park the boost gates are now 0.5/4 um, so the boost fades
+over tens of nanoseconds and every start runs.
+
+Half of M1 did not copy M1
+--------------------------
+
+The track replica first used half of M1 (2/2.5 um) at half the current, and the channel still
+read 0.31 to 0.52 uA high in WAKE. A probe run showed M1 giving 1.955 times the replica's
+current instead of 2: a 2 um and a 4 um hv PMOS differ by about 2.3% per micrometre of width.
+The replica is now a full copy of M1 and M2 at 10 uA, and every mirror of the filtered lines
+is built from fingers of its reference device's width. The intercept is now -0.06 to -0.07 uA
+at the three corners.
+
+The bypass switch kicked the filter
+-----------------------------------
+
+A transmission gate across the NMOS filter resistor moved ``nbf`` by 0.6 mV as it opened,
+which decays only with the filter's 2.5 us and shifted the tracked current by about 30 nA.
+Near ``nd`` (0.82 V) the NMOS half carries almost all the channel charge. Each bypass is now a
+single device of the strong type for its line, with a half-size dummy on the filter side.
+
+Noise of out - vref against the start-up rows
+---------------------------------------------
+
+With the lines filtered, ``noise`` reads 7.3 nA at fast and the bias still gives 72% of the
+noise power of ``out`` - ``vref``. Most of it is the beta multiplier's flicker noise between
+1 kHz and the 64 kHz corner, copied as current into I_B0. Halving or quartering the mirrors'
+transconductance does not help, because a mirror copies current noise whatever its gm. Three
+attempts are recorded with the two noise rows: a ten times longer filter resistor (6.1 nA),
+a larger core (5.8 nA) and low-gm outputs on top of both (4.9 nA, 32.5% share). Each lost a row
+that is met today, the start-up on a supply ramp, the start-up time, wake from the filter
+states or the track intercept, so the two noise rows stay pending.
+
+Long SLEEP at the print step
+----------------------------
+
+The first ``sleep`` run took 10 minutes at typical: ngspice caps its step at the 10 ns print
+step, so 2 ms of SLEEP took 200,000 points. The deck now allows steps up to 0.5 us and runs in
+about 21 s; the wake after the long SLEEP still settles on its own small steps.
+
+Initial conditions on a cap_cmim
+--------------------------------
+
+``.ic`` on the filter nodes had no effect in ``wake_filter``: the kit's cap_cmim has a 55 mOhm
+resistor before its capacitor, so the capacitor's own node started at zero and pulled the net
+back at once. The deck sets the capacitor's internal node as well.
+
+A lost operating point gave a false transimpedance
+--------------------------------------------------
+
+With an early bias, the noise bench's 20 uA point failed gmin and source stepping and ngspice
+fell back to a transient operating point without an error. ``g`` drifted to about 3 V through
+its 1 GOhm, Rt read 148 kOhm and ``noise_na`` came out three times too small. The deck now
+checks ``g``, ``y`` and the dark reading at each point and stops otherwise; each check is
+written to pass, with the stop in the ``else`` branch, because an ngspice ``if`` on a vector
+that does not exist reads as false. ngspice-45 also refuses ``.noise`` under KLU, so the deck
+pins Sparse 1.3.
+
+The first mode logic cost five flip-flops of leakage
+----------------------------------------------------
+
+A ``case`` over a 4-bit state with a full default synthesised to 78 cells, 3,065 pW more
+average leakage at the typical Liberty, about five flip-flops' worth. Writing the state ends as
+named events and decoding only the bits that tell the six codes apart brought it to 65 cells
+and 1,336 pW. On transistors at fast the sequencer's SLEEP current did not rise.
+
+A settled track read sat on its tolerance
+-----------------------------------------
+
+The first logic-bench run gave 17 (RTL) and 16 (gates) track-read failures where the error
+exceeded the tolerance only by rounding, because with a short wake time constant the model
+settles completely in double precision. Every tolerance now includes 1 pA for rounding.
+
+The model's track current came from the compared case
+-----------------------------------------------------
+
+The model took I_B0 - I_track from the core fixture's 10 uA run 4 to 4.9 us after the enable
+edge, which is the track case itself with only the op-amp loop replaced, read before the
+filtered lines had settled. It now comes from a fixture run at zero signal left in WAKE,
+averaged over the microsecond before the track read.
+
+A linear droop misses a slow bias tail
+--------------------------------------
+
+With an intermediate bias whose filters were still settling through HOLD, the held error
+drifted about 0.35 nA/us at 10 us and decayed over tens of microseconds. The droop fitted over
+a 100 us hold underestimated the first 30 us, and the 63-cycle hold agreed only to 2.2 nA at
+typical and 3.5 nA at fast. The bias in the tree has no such tail. If it returns, the model
+needs an I_B0 settling term measured from the enable edge.

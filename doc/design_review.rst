@@ -5,8 +5,11 @@ The plan of the channel was reviewed before any circuit was drawn, and a second 
 plan added one more case. Rows 1 to 12 are failing cases worked by hand from the kit's models
 and Liberty files. Rows 13 to 19 come from a second round after the first channel was built,
 which ran its netlists outside the project and read the plan for the drawn core, the
-real-number model and the logic bench. The table gives the fix now in the design and the run
-that covers it. No limit of the specification was eased.
+real-number model and the logic bench. Rows 20 to 30 come from a third round, after the
+specification was built, which read the netlists, the extracted core and the waveforms of a
+clean-clone CI run, ran them outside the project, and read the plan for the modes and the drawn
+channel. The table gives the fix now in the design and the run that covers it. No limit of the
+specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -180,3 +183,104 @@ that covers it. No limit of the specification was eased.
        parameters in its log. The droop's spread over temperature is printed by ``model`` at
        every corner (at -20, 27 and 85 C).
      - ``logic``, whose log lists its block runs and parameters.
+   * - 20
+     - WAKE does not read the whole photocurrent. With 10 uA in, ``out`` - ``vref`` sat 7 to 10%
+       above Rt times 10 uA, because the ``vbp_track`` replica, a plain diode at half of M1's
+       width, sourced 0.71 to 0.98 uA less than I_B0.
+     - high
+     - The replica is now a copy of M1 and M2 at the full 10 uA, with its drain held by a copy
+       of the memory amplifier, so it sees M1's drain condition. Its sink and the filtered
+       mirror diodes are built from unit fingers (``ng``), since a 2 um and a 4 um PMOS differ
+       by 2.3% per micrometre of width.
+     - ``track`` at every corner (rows ``track_intercept``, nominal, and
+       ``track_intercept_sampled``, worst of 10 samples).
+   * - 21
+     - SLEEP leaves ``vref`` and ``out`` drifting. At fast ``vref`` reached 3.18 V 20 us into
+       SLEEP and 3.41 V after 2 ms, and ``vdd`` drew 0.18 uA of the 0.91 uA power-down figure
+       inside its window.
+     - medium
+     - Both are parked at ``vss``: an NMOS clamp on ``vref`` in the bias, with the replica
+       ``mr2`` and ``r2`` cut by a series PMOS, and one on ``out`` in the transimpedance stage.
+       The parking charge is taken at SLEEP entry, in about 0.1 us.
+     - ``sleep`` at every corner (rows ``sleep_out``, ``sleep_vref``, ``sleep_wake``) and
+       ``frame`` at fast (``powerdown_vdd``, ``powerdown_budget``).
+   * - 22
+     - The noise bench read ``out`` alone, while every other row reads ``out`` - ``vref``. At
+       fast ``out`` showed 12.5 nA and ``out`` - ``vref`` 8.2 nA.
+     - medium
+     - The bench integrates ``v(out, vref)``, prints the single-ended figure beside it, and
+       gives the bias's share of the output noise power. The bias lines to I_B0, ``vref`` and the
+       op-amp are filtered (row 27). The 6 nA row and the 25% share are not met; see the
+       pending list and the three attempts recorded with the rows.
+     - ``noise`` at every corner (rows ``noise_adc`` and ``noise_bias_share``).
+   * - 23
+     - The held current had no supply-rejection row. A 100 mV step of ``vdd`` in the middle of
+       HOLD moved the pedestal by up to 21 nA.
+     - medium
+     - The filtered PMOS line keeps its capacitor on ``vdd``, so the gates of the I_B0 mirror
+       follow a ``vdd`` step. ``g``'s parasitics and the core were left as drawn.
+     - ``supply_step`` at every corner (row ``supply_step``): steps of +100 and -100 mV
+       against the same run without the step.
+   * - 24
+     - The model's agreement is close to construction. Its injection fixture replays the
+       compared frame with only the op-amp loop replaced, and a null model misses the locked
+       row by only 11.6 to 14.7 nA.
+     - medium
+     - The model is compared on the two modes: a 10 uA read in track mode and the 63-cycle
+       hold at 85 C, each beside the null model's miss. The model's I_B0 - I_track now comes
+       from a fixture run at zero signal, not from the track case. Note that the hold case at
+       nominal still cannot tell the model from a null one.
+     - ``model`` at every corner (rows ``model_track`` and ``model_hold63``).
+   * - 25
+     - The reset test looked at the outputs only 1 ns after each clock edge, so an unknown
+       arising between edges (from the combinational ``pwr_on``) was not counted.
+     - medium
+     - The reset test checks the outputs after every clock edge and 1 ps after every change,
+       with ``en`` moved between edges and the mode inputs unknown until set.
+     - ``logic`` (row ``logic_reset``) on the RTL and the gate netlist.
+   * - 26
+     - The planned mode logic would break the power-down row: an 8-bit hold length and a
+       synchronised ``track`` add 11 to 13 flip-flops, 0.35 to 0.4 uA of leakage at fast.
+     - high
+     - ``hold_cycles`` is 6 bits and ``track`` one, both static while ``en`` is high, loaded into
+       the existing counter. The state is the outputs behind one awake bit, so the modes add
+       no flip-flop; synthesis stops above 14 flip-flops or with a third one on ``clk``.
+     - ``frame`` at fast (rows ``powerdown`` and ``powerdown_budget``).
+   * - 27
+     - Holding the bias filters' charge through SLEEP cannot work: about 0.6 pA of leakage at
+       85 C spends the allowed 1 mV on 5 pF in about 8 ms, power-up starts them from 0 V, and a
+       large capacitor on the beta multiplier's own nodes slows its start-up.
+     - high
+     - Each filtered line has its own diode at 30 uA, then 0.5 MOhm of rppd and 5 pF of
+       cap_cmim behind the mirror gates. An RC timer from ``pwr_b`` first adds 25 uA of boost
+       while the filters slew from the rails, then keeps the resistors bypassed for about
+       2 us. Both end before SAMPLE.
+     - ``wake_filter`` at every corner from the filter nodes at 0 V, at ``vdd`` and near their
+       operating value (row ``wake_filter_start``); ``startup``; ``wake``.
+   * - 28
+     - A 1% track accuracy is out of reach for a static mirror. About ten devices set I_B0 -
+       I_track, about 250 nA sigma by the kit's mismatch terms.
+     - medium
+     - The nominal intercept is bounded at 0.2 uA and the worst of 10 samples at 1 uA. Track
+       mode reads the dark level to a few percent of full scale, and the frame mode stays the
+       precise one.
+     - ``track`` with and without samples.
+   * - 29
+     - Mode changes fail in ordinary use: with ``en`` high, frames loop READ to SAMPLE and never
+       see ``track``; ``valid`` from WAKE entry flags unsettled output; ``hold_cycles`` = 0 wraps
+       to the longest hold; a multi-bit value taken across domains can tear.
+     - high
+     - ``track`` is read where the synchronised enable leaves SLEEP, ``valid`` rises in track
+       mode only after the WAKE count, values below 4 give 4, and ``hold_cycles`` is loaded at
+       the HOLD edge. A change on that very edge gives one HOLD of 1 to 64 cycles, never a
+       forbidden phase pair.
+     - ``logic`` with ``hold_cycles`` at 0, 1, 3, 4, 63 and drawn values, track frames and 224
+       changes while ``en`` is high (row ``logic_bench``); ``pedestal63`` at fast with 10 samples
+       (row ``pedestal_hold63``).
+   * - 30
+     - A keep-out over the hold capacitor alone leaves the quiet nodes exposed, and the long
+       cases on whole frames would take hours.
+     - medium
+     - The long cases (2 ms of SLEEP, the 63-cycle hold, track) run on ``afe`` with driven
+       phases. The keep-out belongs to the drawn channel and its LEF, not built yet.
+     - CI's run times for ``sleep``, ``pedestal63`` and ``track``.

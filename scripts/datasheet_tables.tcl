@@ -365,7 +365,9 @@ proc datasheet::sleep_lines {root} {
         set logic [expr {0.5 * [measure::at $data v(vddd) $end]}]
         set read_start [measure::crossing $data v(valid) $logic rise 1]
         set read_end [measure::crossing $data v(valid) $logic fall 1 $read_start]
-        if {[measure::maximum $data v(valid) $read_end $end] > $logic} {
+        # the window starts 10 ns after the fall, since the level interpolated at the
+        # crossing itself can round to a hair above the threshold
+        if {[measure::maximum $data v(valid) [expr {$read_end + 10e-9}] $end] > $logic} {
             error "$file: valid rises again after READ"
         }
         lappend lines [list $corner [format %.1f [expr {($end - $read_end) * 1e6}]] \
@@ -405,10 +407,10 @@ proc datasheet::noise_lines {root} {
     set parts {}
     foreach corner $corners {
         set folder [corner_folder $root noise $corner]
-        set deck [run_figures $folder {noise_na read_noise_na ktc_noise_na} run.log]
+        set deck [run_figures $folder {noise_na noise_single_na read_noise_na ktc_noise_na} run.log]
         set post [run_figures $folder {output_noise_uv bias_share_pct}]
         lappend totals [list $corner [format %.2f [dict get $deck noise_na]] \
-            [format %.2f [dict get $deck read_noise_na]] [format %.2f [dict get $deck ktc_noise_na]] \
+            [format %.2f [dict get $deck noise_single_na]] [format %.2f [dict get $deck read_noise_na]] [format %.2f [dict get $deck ktc_noise_na]] \
             [format %.0f [dict get $post output_noise_uv]] [format %.1f [dict get $post bias_share_pct]] \
             [source_of $root noise [list [dict create corner $corner point $corner sample "" statistic ""]]]]
         set shown 0
@@ -625,16 +627,20 @@ proc datasheet::document {options} {
     append text "\n\n"
 
     append text "Outputs in SLEEP\n~~~~~~~~~~~~~~~~\n\n"
-    append text "Neither ``out`` nor ``vref`` is driven in SLEEP. The table gives their levels at the end of\n"
-    append text "each frame run, the given time after READ ended, with the clock running.\n\n"
+    append text "In SLEEP ``out`` and ``vref`` are parked at ``vss``. The table gives their levels at the end of\n"
+    append text "each frame run, the given time after READ ended, with the clock running. The ``sleep`` bench\n"
+    append text "holds them through 2 ms of SLEEP, in the rows table above.\n\n"
     append text [records::list_table {Corner {Time in SLEEP (us)} {vdd (V)} {out (V)} {vref (V)}} $sleep]
     append text "\n\n"
 
     append text "Input-referred noise\n~~~~~~~~~~~~~~~~~~~~\n\n"
     append text "The noise is an estimate, since ngspice has no periodic noise analysis. The read path's\n"
     append text "output noise from .noise in HOLD is referred to the input by the transimpedance, and the\n"
-    append text "sampled kT/C of the hold capacitor times the memory transistor's gm is added in power.\n\n"
-    append text [records::list_table {Corner {Total (nA rms)} {Read path (nA rms)} {Sampled kT/C (nA rms)} {At out (uV rms)} {Bias share (%)} Netlist} $noise_totals]
+    append text "sampled kT/C of the hold capacitor times the memory transistor's gm is added in power. The\n"
+    append text "total, the read path, the output noise and the bias's share are those of ``out`` - ``vref``,\n"
+    append text "as a pseudo-differential converter reads them; the single-ended total of ``out`` alone is\n"
+    append text "given beside them.\n\n"
+    append text [records::list_table {Corner {Total (nA rms)} {out alone (nA rms)} {Read path (nA rms)} {Sampled kT/C (nA rms)} {At out - vref (uV rms)} {Bias share (%)} Netlist} $noise_totals]
     append text "\n\nThe largest contributors at each corner, with their share of the output noise power:\n\n"
     append text [records::list_table {Corner Device {At out (uV rms)} {Share (%)}} $noise_parts]
     append text "\n\n"

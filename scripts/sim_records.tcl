@@ -149,22 +149,59 @@ proc records::scalar {text where} {
     return [number $text $where]
 }
 
-# Strings, numbers, booleans, one-line arrays of those and one-line inline
-# tables, which is all the limits files hold
+# Pieces of a one-line array or inline table, split at the commas that stand outside strings
+# and brackets
+proc records::split_items {text where} {
+    set items {}
+    set item ""
+    set depth 0
+    set quoted 0
+    set escaped 0
+    foreach char [split $text ""] {
+        if {$escaped} {
+            set escaped 0
+        } elseif {$quoted && $char eq "\\"} {
+            set escaped 1
+        } elseif {$char eq "\""} {
+            set quoted [expr {!$quoted}]
+        } elseif {!$quoted && $char in {[ \{}} {
+            incr depth
+        } elseif {!$quoted && $char in {] \}}} {
+            incr depth -1
+        } elseif {!$quoted && $depth == 0 && $char eq ","} {
+            lappend items [string trim $item]
+            set item ""
+            continue
+        }
+        append item $char
+    }
+    if {$quoted || $depth != 0} {
+        error "$where: unbalanced quotes or brackets in \"$text\""
+    }
+    if {[string trim $item] ne ""} {
+        lappend items [string trim $item]
+    }
+    return $items
+}
+
+# Strings, numbers, booleans, one-line arrays of those and one-line inline tables whose values
+# are any of these, which is all the limits files and configurations hold
 proc records::toml_value {text where} {
     set text [string trim $text]
     if {[regexp {^\[(.*)\]$} $text -> inner]} {
         set items {}
-        foreach item [regexp -all -inline {"(?:[^"\\]|\\.)*"|[^,\s]+} $inner] {
-            lappend items [scalar $item $where]
+        foreach item [split_items $inner $where] {
+            lappend items [toml_value $item $where]
         }
         return $items
     }
     if {[regexp {^\{(.*)\}$} $text -> inner]} {
         set table [dict create]
-        foreach pair [regexp -all -inline {[\w.]+\s*=\s*(?:"(?:[^"\\]|\\.)*"|[^,]+)} $inner] {
-            regexp {^([\w.]+)\s*=\s*(.*)$} $pair -> key value
-            dict set table $key [scalar $value $where]
+        foreach pair [split_items $inner $where] {
+            if {![regexp {^([\w.]+)\s*=\s*(.+)$} $pair -> key value]} {
+                error "$where: cannot read \"$pair\" in an inline table"
+            }
+            dict set table $key [toml_value $value $where]
         }
         return $table
     }

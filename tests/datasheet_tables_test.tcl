@@ -22,7 +22,7 @@ set frame_figures {
     slow {read_ua 10.4 active_mw 0.45 pd_ua 0.30 pd_vddd_ua 0.28}
     fast {read_ua 8.98 active_mw 0.55 pd_ua 0.912 pd_vddd_ua 0.74}
 }
-set noise_figures {tt {9.41 9.24 1.78} slow {10.2 10.0 1.9} fast {12.5 12.3 2.1}}
+set noise_figures {tt {9.41 9.24 1.78 11.3} slow {10.2 10.0 1.9 12.85} fast {12.5 12.3 2.1 14.0}}
 # vdd, and out and vref at the end of the frame
 set sleep_levels {tt {3.3 1.54 2.71} slow {3.0 1.56 2.30} fast {3.6 1.39 3.15}}
 
@@ -109,9 +109,9 @@ proc models_run {name} {
         }
         write [file join $folder spec frame $corner post.log] $text
         frame_data [file join $folder spec frame $corner frame.dat] $corner
-        lassign [dict get $::noise_figures $corner] total read ktc
+        lassign [dict get $::noise_figures $corner] total read ktc single
         set noise [file join $folder spec noise $corner]
-        write [file join $noise run.log] "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nread_noise_na = $read\nktc_noise_na = $ktc\nnoise_na = $total\n"
+        write [file join $noise run.log] "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nread_noise_na = $read\nktc_noise_na = $ktc\nnoise_single_na = $single\nnoise_na = $total\n"
         write [file join $noise post.log] "output_noise_uv = 456.35\ntop_share_pct = 27.5\nbias_share_pct = 88.46\n"
         file copy -force [file join $::cases noise_contributors.txt] $noise
         write [file join $folder spec model $corner command.log] [model_log $corner]
@@ -221,7 +221,7 @@ case missing_frame_data {
 case noise {
     set tables [tables_of $models $core]
     set rows [rows_by_first [lindex $tables 4]]
-    expect_equal slow [dict get $rows slow] {10.20 10.00 1.90 456 88.5 {schematic, no core}}
+    expect_equal slow [dict get $rows slow] {10.20 12.85 10.00 1.90 456 88.5 {schematic, no core}}
     set parts [lindex $tables 5]
     expect_equal "contributor count" [llength $parts] 16
     expect_equal "first contributor" [lindex $parts 1] {tt ``xbias.xmn1`` 240 27.5}
@@ -397,6 +397,17 @@ case area_garbled_width {
 case area_missing_stat {
     expect_refused {no such file} "accepted a missing synthesis report" \
         {datasheet::area_lines 271.18 $cases/area [file join $scratch none.txt]}
+}
+
+case toml_inline_table_with_array {
+    expect_equal "sweep" [records::toml_value {{start = [0, 1, 2]}} here] {start {0.0 1.0 2.0}}
+    expect_equal "two keys" [records::toml_value {{temp = 85, cload = ["1p", "4p"]}} here] {temp 85.0 cload {1p 4p}}
+    expect_equal "comma in a string" [records::toml_value {["a, b", "c"]} here] {{a, b} c}
+}
+
+case toml_unbalanced {
+    expect_refused {unbalanced} "accepted an unclosed array" {records::toml_value {{start = [0, 1}} here}
+    expect_refused {cannot read} "accepted a pair without =" {records::toml_value {{start [0, 1]}} here}
 }
 
 finish
