@@ -313,6 +313,56 @@ keeps the filter resistors bypassed for about another microsecond, so that every
 settled before SAMPLE. The wake time from the enable edge therefore does not depend on how long
 the channel slept, nor on where the filter nodes start.
 
+Modes
+-----
+
+Two static inputs choose how a frame runs. Both are read by the sequencer at one edge only, so
+changing them while ``en`` is high is harmless: it takes effect at the next such edge and never
+gives a forbidden pair of switch phases.
+
+Hold length
+~~~~~~~~~~~
+
+``hold_cycles`` sets HOLD to 4 to 63 clock cycles (2 to 31.5 us at 2 MHz), and values below 4
+give 4. It is loaded into the sequencer's counter at the SAMPLE to HOLD edge. The system can
+then place its light pulse inside HOLD and keep the LED on for no longer than it needs, which
+usually dominates a sensor's power. READ still comes at least 2 us after the HOLD edge, above
+the 1.3 us that the read needs to settle. Tie it to 20 (binary 010100) for the frame of the
+specification. After the longest hold, 63 cycles, the worst pedestal of 10 mismatch samples at
+fast (85 C) is 30.3 nA, against 30.6 nA after the 20-cycle hold, in the |run|.
+
+Track mode
+~~~~~~~~~~
+
+With ``track`` high when the enable leaves SLEEP, the channel stays in WAKE after the WAKE
+count and raises ``valid`` until ``en`` falls. ``out`` then reads ``vref`` plus Rt times the
+whole photocurrent, dark current included, from 0 to 25 uA (it clips above about 25 uA at
+slow). In WAKE the memory transistor works as a static mirror of its replica, so its mismatch
+no longer cancels. The ``track`` bench reads 0, 10 and 20 uA, takes Rt from its own slope and
+refers the intercept to the input. In the |run| the intercept is 0.07 uA at each corner on
+nominal devices, and the worst of 10 mismatch samples at tt is 0.72 uA. The clean-clone CI run
+of revision a11485d also ran the samples at slow and fast, with worst cases of 0.65 and
+0.77 uA; CI now runs them at tt only, to stay within its time. Track mode therefore reads the
+dark level to a few percent of full scale, and the frame is the precise mode.
+
+Supply rejection in HOLD
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The held current is referred to ``vdd`` through the hold capacitor, and the filtered gate line
+of I_B0 keeps its capacitor on ``vdd`` too. A step of +100 or -100 mV on ``vdd`` in the middle of
+HOLD moves the pedestal by at most 8.4 nA at tt, 7.5 nA at slow and 2.5 nA at fast in the |run|
+(``supply_step``, against the same run without the step).
+
+Noise as the converter reads it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A pseudo-differential converter reads ``out`` - ``vref``, and ``vref``'s own noise is common to
+both pins. The noise of ``out`` - ``vref`` is 6.0, 5.0 and 7.3 nA rms at tt, slow and fast
+in the |run|, against 6.3, 5.1 and 8.1 nA for ``out`` alone; the table Input-referred noise below
+gives both. The bias still gives about three quarters of that noise power, mostly the beta
+multiplier's flicker noise below the 64 kHz corner of the line filters, so the 6 nA row at fast
+and the 25% share are not met and stay on the pending list.
+
 .. include:: datasheet_tables.rst
 
 Read settling

@@ -316,3 +316,12 @@ drifted about 0.35 nA/us at 10 us and decayed over tens of microseconds. The dro
 a 100 us hold underestimated the first 30 us, and the 63-cycle hold agreed only to 2.2 nA at
 typical and 3.5 nA at fast. The bias in the tree has no such tail. If it returns, the model
 needs an I_B0 settling term measured from the enable edge.
+
+CI over its time with the sampled track row at every corner
+-----------------------------------------------------------
+
+With the 10 mismatch samples of ``track_intercept_sampled`` at all three corners, the clean-clone
+CI run of revision a11485d took 27 minutes on 8 cores against 22 minutes without them. The
+twenty extra runs were dispatched beside the three frame runs, which set CI's time, and each
+frame took 784 to 836 s instead of 665 to 704 s. The row now runs its samples at tt only. That run
+gave 0.72, 0.65 and 0.77 uA at tt, slow and fast, so typical stands for the others well enough.

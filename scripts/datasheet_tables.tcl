@@ -229,7 +229,9 @@ proc datasheet::row_lines {root rows values table {label ""}} {
             }
             set cell [corner_cell $row $here]
             if {$cell eq ""} {
-                if {[dict exists $row corners] && $corner ni [dict get $row corners]} {
+                # a row with samples and no corners of its own runs them at tt alone
+                if {[dict exists $row corners] ? $corner ni [dict get $row corners] \
+                        : [dict exists $row samples] && $corner ne "tt"} {
                     set cell "--"
                 } else {
                     set cell "not measured"

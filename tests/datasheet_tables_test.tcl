@@ -399,6 +399,19 @@ case area_missing_stat {
         {datasheet::area_lines 271.18 $cases/area [file join $scratch none.txt]}
 }
 
+# A row with samples and no corners of its own runs them at tt alone, so the other corners
+# are dashes, not missing figures; with corners given, a missing corner is not measured
+case samples_at_tt_alone {
+    set folder [models_run samples_tt]
+    set values [file join $folder spec values.csv]
+    write $values [join [lsearch -all -inline -not -regexp [split [text_of $values] \n] {^gap,(slow|fast) }] \n]
+    set rows [rows_by_first [lindex [tables_of $folder $core] 0]]
+    expect_equal gap [lrange [dict get $rows {Least break-before-make gap}] 2 4] {{1.69 (worst of 3)} -- --}
+    write $values [join [lsearch -all -inline -not -regexp [split [text_of $values] \n] {^pedestal,slow }] \n]
+    set rows [rows_by_first [lindex [tables_of $folder $core] 0]]
+    expect_equal pedestal [lindex [dict get $rows {Residual pedestal, 10 uA dark}] 3] {not measured}
+}
+
 case toml_inline_table_with_array {
     expect_equal "sweep" [records::toml_value {{start = [0, 1, 2]}} here] {start {0.0 1.0 2.0}}
     expect_equal "two keys" [records::toml_value {{temp = 85, cload = ["1p", "4p"]}} here] {temp 85.0 cload {1p 4p}}

@@ -24,77 +24,95 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 
 ## Results
 
-Both configurations end **SIGNOFF PASS**. The figures below are copied from the tables that
-`signoff run` wrote (build/signoff/kirdarkcancel/spec/table.md and
-build/signoff/core/spec/table.md) when `.ci/run` ran on a clean clone of revision 1a08450 on
-2026-12-23, with an empty HOME. That CI run took 15 minutes 25 seconds on 8 cores and exited 0.
-Earlier clean-clone runs of revisions 7eb8eaf and a3ce198 wrote the same two tables.
-The full datasheet, with every row at each corner, the model's parameters, power, noise and area,
-is [doc/datasheet.rst](doc/datasheet.rst). Its tables were written by scripts/datasheet_tables.tcl
+The configuration of the drawn core ends **SIGNOFF PASS**, and the models configuration ends
+**SIGNOFF OPEN**: every row is met except the two own noise rows of the modes, which stand in
+signoff/pending with their best figures and three recorded attempts each. The figures below are
+copied from the tables that `signoff run` wrote (build/signoff/kirdarkcancel/spec/table.md and
+build/signoff/core/spec/table.md) when `.ci/run` ran on a clean clone of revision b7238b8 on
+2026-12-23, with an empty HOME. That CI run took 21 minutes 25 seconds on 8 cores and exited 0. The full datasheet, with
+every row at each corner, the modes, the model's parameters, power, noise and area, is
+[doc/datasheet.rst](doc/datasheet.rst). Its tables were written by scripts/datasheet_tables.tcl
 from the same run.
 
 The core is drawn. Every bench that instantiates it simulates Magic's extraction of that layout,
-with the other blocks as xschem schematics carrying estimated wire loads. Those benches are
-pedestal, inl, wake, settle, inmove, frame, stab_tia, droop, phases, overload and the
-transistor runs of `model`. The benches that open a loop inside the core (stab_in, stab_mem,
-stab_sample, noise), offset and startup run on schematics only. Note that `signoff` prints "met
-on the schematic" for every row of the models configuration, because some blocks stay schematic
-there. Only the core's own configuration labels its row extracted. Rows with mismatch ran 10
-fixed-seed samples at each corner.
+with the other blocks as xschem schematics carrying estimated wire loads. The benches that open
+a loop inside the core (stab_in, stab_mem, stab_sample, noise), offset and startup run on
+schematics only. Note that `signoff` prints "met on the schematic" for every row of the models
+configuration, because some blocks stay schematic there. Only the core's own configuration
+labels its row extracted. Rows with mismatch ran 10 fixed-seed samples.
 
 | Row | Limit | Worst | Unit | Where | Netlist of the core | Status |
 |---|---|---|---|---|---|---|
-| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 42.4 | nA | fast sample 9 | extracted | met |
-| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.0014 | % | slow | extracted | met |
+| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 30.6 | nA | fast, 10 samples | extracted | met |
+| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.00095 | % | slow | extracted | met |
 | Wake from the enable edge, 0.5% of final, 10 uA tracked | at most 5 | 2.91 | us | slow | extracted | met |
-| Read-phase settling to 0.5% of the step (models configuration) | at most 2 | 1.26 | us | slow | extracted | met |
-| Read-phase settling, core's own configuration | at most 2 | 1.26 | us | slow | extracted | met |
-| Input node movement over 0 to 30 uA | at most 20 | 1.01 | mV | slow | extracted | met |
-| Active power from both supplies | at most 1.4 | 0.502 | mW | tt | extracted | met |
-| Power-down current from both supplies | at most 1 | 0.912 | uA | fast | extracted | met |
-| Input-referred noise, .noise plus sampled kT/C (stretch) | at most 15 | 12.5 | nA | fast | schematic | met |
-| Hold droop over 100 us at 85 C (stretch) | at most 50 | 1.51 | nA | fast | extracted | met |
+| Read-phase settling to 0.5% of the step (both configurations) | at most 2 | 1.26 | us | slow | extracted | met |
+| Input node movement over 0 to 30 uA | at most 20 | 1.03 | mV | slow | extracted | met |
+| Active power from both supplies | at most 1.4 | 0.725 | mW | tt | extracted | met |
+| Power-down current from both supplies | at most 1 | 0.759 | uA | fast | extracted | met |
+| Input-referred noise of `out` - `vref`, .noise plus sampled kT/C (stretch) | at most 15 | 7.27 | nA | fast | schematic | met |
+| Hold droop over 100 us at 85 C (stretch) | at most 50 | 1.01 | nA | fast | extracted | met |
 | One frame with the sequencer, read at typical | 9.7 to 10.3 | 9.86 | uA | tt | extracted | met |
 | One frame with the sequencer, read at every corner | 8.5 to 11.5 | 8.98 | uA | fast | extracted | met |
-| Transimpedance loop phase margin, loaded by the core | at least 60 | 75.1 | deg | fast | extracted | met |
-| Input regulated-cascode loop phase margin | at least 60 | 66.7 | deg | fast | schematic | met |
+| Transimpedance loop phase margin, loaded by the core | at least 60 | 74.4 | deg | fast | extracted | met |
+| Input regulated-cascode loop phase margin | at least 60 | 66.3 | deg | fast | schematic | met |
 | Memory regulated-cascode loop phase margin | at least 60 | 86.1 | deg | fast | schematic | met |
 | Memory loop phase margin while sampling | at least 60 | 87.3 | deg | fast | schematic | met |
-| Bias start-up from the enable edge | at most 2 | 0.250 | us | slow | no core | met |
+| Bias start-up from the enable edge | at most 2 | 1.71 | us | slow | no core | met |
 | Bias start-up on a 100 us supply ramp | at most 2 | 0 | us | every corner | no core | met |
-| Model against transistors on residual pedestal | at most 20 | 0.029 | nA | fast | model against extracted | met |
-| Sequencer bench with the model, failures (1,201 frames on the RTL and on the gates) | at most 0 | 0 | | tt | model | met |
-| Reset test in Icarus, unknown outputs after reset | at most 0 | 0 | | tt | RTL and gates | met |
+| Model against transistors on residual pedestal | at most 20 | 0.087 | nA | tt | model against extracted | met |
+| Sequencer bench with the model, failures (RTL and gates, both modes) | at most 0 | 0 | | tt | model | met |
+| Reset test in Icarus, unknown outputs at any change after reset | at most 0 | 0 | | tt | RTL and gates | met |
 | Stock OpenROAD flow, routing violations | at most 0 | 0 | | | routed sequencer | met |
-| Setup slack at slow, 5% derate | at least 0 | 6.94 | ns | | routed sequencer | met |
-| Hold slack at fast, 5% derate | at least 0 | 0.112 | ns | | routed sequencer | met |
+| Setup slack at slow, 5% derate | at least 0 | 6.90 | ns | | routed sequencer | met |
+| Hold slack at fast, 5% derate | at least 0 | 0.116 | ns | | routed sequencer | met |
 | Least break-before-make gap (own row) | at least 1 | 1.69 | ns | tt | extracted | met |
 | Greatest break-before-make gap (own row) | at most 5 | 1.83 | ns | slow | extracted | met |
 | Time with S1 and S2 both closed, from vdd without vddd (own row) | at most 0 | 0 | ns | every corner | extracted | met |
-| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 14.7 | nA | fast | extracted | met |
-| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.677 | mV | fast | no core | met |
-| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.564 | nA | slow | model against extracted | met |
-| Model against transistors, 50 us hold (own row) | at most 20 | 0.029 | nA | fast | model against extracted | met |
-| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.101 | nA | fast | model against extracted | met |
+| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 15.4 | nA | fast | extracted | met |
+| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.552 | mV | slow | no core | met |
+| Track-mode intercept, nominal (own row) | at most 0.2 | 0.072 | uA | fast | extracted | met |
+| Track-mode intercept, worst of 10 samples (own row) | at most 1 | 0.718 | uA | tt (0.65 at slow, 0.77 at fast in the CI run of a11485d) | extracted | met |
+| `out` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.000001 | V | fast | extracted | met |
+| `vref` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.0000001 | V | fast | extracted | met |
+| Wake after 2 ms of SLEEP (own row) | at most 5 | 2.51 | us | slow | extracted | met |
+| Wake from the filter nodes at 0 V, at vdd and near their operating value (own row) | at most 3 | 2.91 | us | slow, filters at vdd | extracted | met |
+| Pedestal change for a 100 mV vdd step mid-HOLD (own row) | at most 10 | 8.44 | nA | tt | extracted | met |
+| Pedestal after the 63-cycle hold, 10 samples (own row) | at most 200 | 30.3 | nA | fast | extracted | met |
+| Noise of `out` - `vref` at fast (own row) | at most 6 | 7.27 | nA | fast | schematic | **pending** |
+| Bias share of the noise power of `out` - `vref` (own row) | at most 25 | 73.7 | % | slow | schematic | **pending** |
+| Power-down current from `vdd` alone (own row) | at most 0.05 | 0.007 | uA | fast | extracted | met |
+| Power-down current with the modes' logic (own row) | at most 0.91 | 0.759 | uA | fast | extracted | met |
+| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.705 | nA | fast | model against extracted | met |
+| Model against transistors, 50 us hold (own row) | at most 20 | 0.206 | nA | fast | model against extracted | met |
+| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.272 | nA | fast | model against extracted | met |
 | Model's transimpedance from the tia block run (own row) | 42.5 to 57.5 | 44.9 | kOhm | fast | no core | met |
+| Model against transistors, 10 uA read in track mode (own row) | at most 20 | 0.193 | nA | fast | model against extracted | met |
+| Model against transistors, 63-cycle hold at 85 C (own row) | at most 20 | 1.98 | nA | slow | model against extracted | met |
 
-The transistor pedestal at nominal is only -11.6 to -14.7 nA, so a null model that predicts zero
-would also meet the 20 nA agreement row. The `model` bench prints what such a model misses by.
-Of the own rows, the 10 uA read tells the two apart: the null model misses it by 140 nA at
-typical, 716 nA at slow and 1,140 nA at fast. These figures come from `model` runs of the same
-revision outside CI, at one corner each.
+The two noise rows are open after three attempts, each recorded with the rows: a ten times
+longer filter resistor, a larger beta-multiplier core, and low-gm mirror outputs on top of both.
+Each met 6 nA (the best reached 4.9 nA and a 32.5% share) but lost a row that the design meets
+today: a start-up row, wake from the filter states or the track intercept. doc/design_notes.rst
+explains why.
+
+The transistor pedestal at nominal is only -12 to -15 nA, so a null model that predicts zero
+would also meet the 20 nA agreement row, and the 63-cycle hold cannot tell them apart either.
+The `model` bench prints what such a model misses by. The 10 uA read in a frame and the track
+read tell the two apart: the null model misses them by 140 to 1,140 nA and 194 to 1,196 nA.
 
 Four planted faults run in CI, and each is caught: the bias start-up slip (`bias_startup_ramp`),
-Rf drawn at half its length (`model_rt`, 22.5 to 27.0 kOhm over the corners), the HOLD count one cycle short
-(`logic_bench`, 2,452 failures) and the S1 gate via missing in the core's layout (LVS).
+Rf drawn at half its length (`model_rt`, 22.5 to 27.0 kOhm over the corners), the HOLD count one
+cycle short (`logic_bench`, 2,440 failures) and the S1 gate via missing in the core's layout (LVS).
 
 The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
 (`signoff run signoff/core.toml`). It covers 15,523 um2 (141.7 x 109.6 um), and its extracted
-wiring adds 219 fF. The sequencer, placed and routed by the stock flow, has a 62.4 x 60.5 um
-core. Pedestal and settling with the core as schematic and as extraction are compared in
-doc/extracted.rst, from the same CI run. Records outside CI are in doc/mismatch.rst (100
-mismatch samples at each corner, worst 48.6 nA at fast), doc/crossings.rst (seven corner
-crossings, every row met) and doc/pedestal_sweep.rst (the pedestal against dark current).
+wiring adds 219 fF. The bias, the op-amp with Rf and Cf and the phase driver are not drawn yet.
+The sequencer, placed and routed by the stock flow, has a 62.4 x 60.5 um core. Pedestal and
+settling with the core as schematic and as extraction are compared in doc/extracted.rst, from
+the same CI run. Records outside CI are in doc/mismatch.rst (100 mismatch samples at each
+corner), doc/crossings.rst (seven corner crossings) and doc/pedestal_sweep.rst (the pedestal
+against dark current); each names the revision it was run on.
 
 ![The drawn core: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter and booster capacitors above](doc/core_layout.png)
 
@@ -111,16 +129,21 @@ scripts/plot_frame.tcl:
 | vddd | supply | 1.08 to 1.32 V | sequencer and level-shifter inputs |
 | vss | supply | 0 V | ground and substrate |
 | in | input | near 0.7 V | photodiode cathode; the photocurrent leaves this node |
-| out | output | vref to vref + 1.1 V | vref + Rt times the signal current, into up to 5 pF |
-| vref | output | 1.35 V (slow) to 1.67 V (fast) | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.5 pF to vdd inside |
+| out | output | vref to vref + 1.1 V; vss in SLEEP | vref + Rt times the signal current, into up to 5 pF |
+| vref | output | 1.35 V (slow) to 1.67 V (fast); vss in SLEEP | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.5 pF to vdd inside |
 | clk | input | vddd | 2 MHz clock, free-running |
 | rst_n | input | vddd | asynchronous reset, active low |
 | en | input | vddd | a rising edge starts a frame; frames follow back to back while it stays high |
-| valid | output | vddd | high during READ, when `out` holds the signal |
+| track | input | vddd | high for track mode: the channel stays in WAKE and `out` reads the whole photocurrent; static while `en` is high |
+| hold_cycles[5:0] | input | vddd | HOLD length, 4 to 63 cycles (below 4 gives 4); tie to 20 for the default frame; static while `en` is high |
+| valid | output | vddd | high during READ, or in track mode after the WAKE count, when `out` holds the reading |
 
-One frame is WAKE (10 clock cycles after the synchronised enable), SAMPLE (4), HOLD (20) and
-READ (8). The analog part wakes at the enable edge itself, and the sequencer holds every
-flip-flop but its two-stage enable synchroniser behind a clock gate while it sleeps.
+One frame is WAKE (10 clock cycles after the synchronised enable), SAMPLE (4), HOLD
+(`hold_cycles`, 20 by default) and READ (8). The analog part wakes at the enable edge itself, and
+the sequencer holds every flip-flop but its two-stage enable synchroniser behind a clock gate
+while it sleeps. In SLEEP `out` and `vref` are parked at `vss`. The bias lines are filtered
+(0.5 MOhm and 5 pF behind each mirror gate) and bypassed by a short timer at each wake, so the
+wake time does not depend on how long the channel slept.
 
 ## Tools
 
@@ -170,7 +193,7 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: bias, rgc_in, mem, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
+| xschem | leaf cells: bias (drawn wired, with its symbol), rgc_in, mem, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
 | spice | upper levels: core, tia, phases, afe and the top, kirdarkcancel |
 | layout | core.tcl, the Magic script that draws the core |
 | crossings | the configuration of the corner crossings, run outside CI |
@@ -182,4 +205,4 @@ signoff/pending, which CI prints.
 | scripts | synthesis, the SPICE netlist writer, the measurement library, plots |
 | signoff | the two sign-off configurations, their locked limits and the pending list |
 | tests | own tests, their cases and the planted faults |
-| doc | design notes, the design review, the recorded mismatch, crossing and extracted tables, plots |
+| doc | design notes, the design review, the recorded mismatch, crossing and extracted tables, the records of the noise attempts, plots |
