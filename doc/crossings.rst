@@ -77,13 +77,13 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
      - fs
    * - ``startup.start_us``
      - at most 2 us
-     - 0.2662, met
-     - 0.1817, met
-     - 0.2169, met
-     - 0.2341, met
-     - 0.2019, met
-     - 0.2111, met
-     - 0.219, met
+     - 1.7, met
+     - 1.03, met
+     - 1.098, met
+     - 1.207, met
+     - 1.474, met
+     - 1.267, met
+     - 1.381, met
    * - ``startup.ramp_us``
      - at most 2 us
      - 0, met
@@ -95,406 +95,406 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
      - 0, met
    * - ``startup.bias_ua``
      -
-     - 5.402
-     - 5.396
-     - 7.132
-     - 5.669
-     - 5.156
+     - 5.143
+     - 5.096
+     - 6.848
      - 5.331
-     - 5.195
+     - 4.929
+     - 5.047
+     - 4.919
    * - ``startup.supply_sensitivity_pct_per_v``
      -
-     - 0.3204
-     - 0.495
-     - 0.3178
-     - 0.3427
-     - 0.4826
-     - 0.4276
-     - 0.3978
+     - 1.068
+     - 1.181
+     - 0.8535
+     - 0.9931
+     - 1.16
+     - 1.135
+     - 1.094
    * - ``stab_in.stab_in_0_pm_deg``
      -
-     - 70.34
-     - 65.33
-     - 66.67
-     - 65.5
-     - 70.32
-     - 68.02
-     - 67.96
+     - 69.84
+     - 64.71
+     - 66.24
+     - 64.85
+     - 69.84
+     - 67.44
+     - 67.37
    * - ``stab_in.stab_in_0_unity_mhz``
      -
-     - 4.561
-     - 7.245
-     - 6.747
-     - 7.092
-     - 4.64
-     - 5.723
-     - 5.735
+     - 4.542
+     - 7.201
+     - 6.718
+     - 7.044
+     - 4.623
+     - 5.695
+     - 5.706
    * - ``stab_in.stab_in_1_pm_deg``
      -
-     - 76.17
-     - 71.99
-     - 72.04
-     - 71.87
-     - 76.44
-     - 74.35
-     - 74.43
+     - 75.98
+     - 71.75
+     - 71.84
+     - 71.61
+     - 76.27
+     - 74.12
+     - 74.21
    * - ``stab_in.stab_in_1_unity_mhz``
      -
-     - 4.706
-     - 7.617
-     - 7.003
-     - 7.42
-     - 4.813
-     - 5.966
-     - 5.985
+     - 4.696
+     - 7.601
+     - 6.987
+     - 7.399
+     - 4.808
+     - 5.955
+     - 5.974
    * - ``stab_in.stab_in_2_pm_deg``
      -
-     - 78.79
-     - 75.27
-     - 74.9
-     - 75.03
-     - 79.17
-     - 77.32
-     - 77.42
+     - 78.68
+     - 75.13
+     - 74.78
+     - 74.89
+     - 79.08
+     - 77.19
+     - 77.3
    * - ``stab_in.stab_in_2_unity_mhz``
      -
-     - 4.742
-     - 7.764
-     - 7.102
-     - 7.541
-     - 4.874
-     - 6.055
-     - 6.076
+     - 4.731
+     - 7.755
+     - 7.088
+     - 7.525
+     - 4.871
+     - 6.049
+     - 6.069
    * - ``stab_in.stab_in_3_pm_deg``
      -
-     - 80.32
-     - 77.3
-     - 76.72
-     - 76.98
-     - 80.81
-     - 79.12
-     - 79.23
+     - 80.22
+     - 77.21
+     - 76.63
+     - 76.88
+     - 80.75
+     - 79.03
+     - 79.15
    * - ``stab_in.stab_in_3_unity_mhz``
      -
-     - 4.734
-     - 7.841
-     - 7.139
-     - 7.593
-     - 4.898
-     - 6.098
-     - 6.12
+     - 4.72
+     - 7.834
+     - 7.123
+     - 7.577
+     - 4.897
+     - 6.093
+     - 6.116
    * - ``stab_in.pm_deg``
      - at least 60 deg
-     - 70.34, met
-     - 65.33, met
-     - 66.67, met
-     - 65.5, met
-     - 70.32, met
-     - 68.02, met
-     - 67.96, met
+     - 69.84, met
+     - 64.71, met
+     - 66.24, met
+     - 64.85, met
+     - 69.84, met
+     - 67.44, met
+     - 67.37, met
    * - ``inmove.move_mv``
      - at most 20 mV
-     - 1.15, met
-     - 0.8726, met
-     - 0.9963, met
-     - 0.9075, met
-     - 1.099, met
-     - 0.9827, met
-     - 0.9763, met
+     - 1.17, met
+     - 0.8885, met
+     - 1.012, met
+     - 0.9259, met
+     - 1.115, met
+     - 0.9998, met
+     - 0.9933, met
    * - ``inmove.in_zero_v``
      -
-     - 0.6852
-     - 0.6645
+     - 0.6853
+     - 0.6646
      - 0.6128
      - 0.7627
      - 0.588
      - 0.705
-     - 0.6559
+     - 0.656
    * - ``stab_mem.stab_mem_0_pm_deg``
      -
-     - 87.62
-     - 86.32
+     - 87.59
+     - 86.26
      - 86.44
-     - 86.6
-     - 87.37
-     - 87
-     - 87.14
+     - 86.54
+     - 87.36
+     - 86.96
+     - 87.1
    * - ``stab_mem.stab_mem_0_unity_mhz``
      -
-     - 9.099
-     - 15.67
-     - 13.61
-     - 15.15
-     - 9.259
+     - 9.107
+     - 15.68
+     - 13.67
+     - 15.16
+     - 9.276
      - 12.07
-     - 11.57
+     - 11.58
    * - ``stab_mem.stab_mem_1_pm_deg``
      -
-     - 87.44
-     - 86.8
-     - 86.11
-     - 87.1
-     - 86.82
-     - 87.22
+     - 87.47
+     - 86.79
+     - 86.14
+     - 87.09
+     - 86.86
+     - 87.23
      - 87.45
    * - ``stab_mem.stab_mem_1_unity_mhz``
      -
-     - 8.673
-     - 15.5
-     - 12.35
-     - 15.04
-     - 8.482
-     - 11.79
-     - 11.39
+     - 8.708
+     - 15.52
+     - 12.42
+     - 15.05
+     - 8.524
+     - 11.82
+     - 11.41
    * - ``stab_mem.stab_mem_2_pm_deg``
      -
-     - 88.16
-     - 86.95
-     - 87.49
-     - 87.18
-     - 88.11
-     - 87.56
-     - 87.67
+     - 88.14
+     - 86.93
+     - 87.45
+     - 87.16
+     - 88.09
+     - 87.54
+     - 87.65
    * - ``stab_mem.stab_mem_2_unity_mhz``
      -
-     - 8.633
-     - 15.43
-     - 12.3
-     - 14.97
-     - 8.436
-     - 11.74
-     - 11.34
+     - 8.67
+     - 15.45
+     - 12.37
+     - 14.99
+     - 8.478
+     - 11.77
+     - 11.36
    * - ``stab_mem.stab_mem_3_pm_deg``
      -
-     - 88.15
-     - 86.95
-     - 87.48
-     - 87.18
-     - 88.11
-     - 87.56
-     - 87.67
+     - 88.13
+     - 86.92
+     - 87.45
+     - 87.16
+     - 88.08
+     - 87.54
+     - 87.65
    * - ``stab_mem.stab_mem_3_unity_mhz``
      -
-     - 8.635
-     - 15.43
-     - 12.3
-     - 14.98
-     - 8.437
-     - 11.74
-     - 11.35
+     - 8.671
+     - 15.45
+     - 12.37
+     - 14.99
+     - 8.479
+     - 11.77
+     - 11.36
    * - ``stab_mem.pm_deg``
      - at least 60 deg
-     - 87.44, met
-     - 86.32, met
-     - 86.11, met
-     - 86.6, met
-     - 86.82, met
-     - 87, met
-     - 87.14, met
+     - 87.47, met
+     - 86.26, met
+     - 86.14, met
+     - 86.54, met
+     - 86.86, met
+     - 86.96, met
+     - 87.1, met
    * - ``stab_sample.stab_sample_0_pm_deg``
      -
-     - 88.72
-     - 88.58
-     - 88.26
-     - 88.53
-     - 88.7
-     - 88.61
      - 88.74
+     - 88.59
+     - 88.3
+     - 88.54
+     - 88.73
+     - 88.62
+     - 88.75
    * - ``stab_sample.stab_sample_0_unity_mhz``
      -
-     - 1.807
-     - 2.867
-     - 2.487
-     - 2.797
-     - 1.822
-     - 2.304
-     - 2.224
+     - 1.768
+     - 2.791
+     - 2.461
+     - 2.718
+     - 1.79
+     - 2.245
+     - 2.168
    * - ``stab_sample.stab_sample_1_pm_deg``
      -
-     - 88
+     - 88.06
+     - 88.36
+     - 87.26
      - 88.34
-     - 87.2
-     - 88.32
-     - 87.56
-     - 88.23
-     - 88.43
+     - 87.61
+     - 88.26
+     - 88.46
    * - ``stab_sample.stab_sample_1_unity_mhz``
      -
-     - 2.179
-     - 3.805
-     - 2.503
-     - 3.694
-     - 2.025
-     - 2.971
-     - 2.941
+     - 2.177
+     - 3.765
+     - 2.515
+     - 3.647
+     - 2.031
+     - 2.951
+     - 2.916
    * - ``stab_sample.pm_deg``
      - at least 60 deg
-     - 88, met
+     - 88.06, met
+     - 88.36, met
+     - 87.26, met
      - 88.34, met
-     - 87.2, met
-     - 88.32, met
-     - 87.56, met
-     - 88.23, met
-     - 88.43, met
+     - 87.61, met
+     - 88.26, met
+     - 88.46, met
    * - ``stab_tia.stab_tia_0_pm_deg``
      -
-     - 82.69
-     - 76.3
-     - 74.99
-     - 75.4
-     - 83.04
-     - 80.17
-     - 78.75
+     - 81.78
+     - 75.26
+     - 74.23
+     - 74.12
+     - 82.37
+     - 79.25
+     - 77.69
    * - ``stab_tia.stab_tia_0_unity_mhz``
      -
-     - 3.128
-     - 4.335
-     - 4.032
-     - 3.979
-     - 3.509
-     - 3.785
-     - 3.641
+     - 2.944
+     - 4.079
+     - 3.865
+     - 3.735
+     - 3.316
+     - 3.552
+     - 3.423
    * - ``stab_tia.stab_tia_1_pm_deg``
      -
-     - 85.03
-     - 78.97
-     - 76.83
-     - 78.14
-     - 85.35
-     - 82.77
-     - 81.63
+     - 84.54
+     - 78.33
+     - 76.29
+     - 77.3
+     - 85.09
+     - 82.24
+     - 80.97
    * - ``stab_tia.stab_tia_1_unity_mhz``
      -
-     - 3.45
-     - 4.677
-     - 4.29
-     - 4.282
-     - 3.863
-     - 4.126
-     - 3.97
+     - 3.253
+     - 4.408
+     - 4.116
+     - 4.025
+     - 3.657
+     - 3.878
+     - 3.738
    * - ``stab_tia.stab_tia_2_pm_deg``
      -
-     - 86.79
-     - 80.98
-     - 78.44
-     - 80.22
-     - 86.95
-     - 84.63
-     - 83.62
+     - 86.59
+     - 80.57
+     - 78.02
+     - 79.64
+     - 86.98
+     - 84.37
+     - 83.33
    * - ``stab_tia.stab_tia_2_unity_mhz``
      -
-     - 3.705
-     - 4.979
-     - 4.498
-     - 4.543
-     - 4.159
-     - 4.423
-     - 4.256
+     - 3.499
+     - 4.697
+     - 4.319
+     - 4.274
+     - 3.947
+     - 4.163
+     - 4.014
    * - ``stab_tia.stab_tia_3_pm_deg``
      -
-     - 89.55
-     - 82.96
-     - 79.9
-     - 81.85
-     - 93.57
-     - 87.12
-     - 85.77
+     - 89.01
+     - 82.61
+     - 79.53
+     - 81.49
+     - 92.72
+     - 86.74
+     - 85.46
    * - ``stab_tia.stab_tia_3_unity_mhz``
      -
-     - 3.45
-     - 5.038
-     - 4.53
-     - 4.708
-     - 2.849
-     - 4.267
-     - 4.238
+     - 3.36
+     - 4.796
+     - 4.382
+     - 4.447
+     - 2.9
+     - 4.1
+     - 4.055
    * - ``stab_tia.pm_deg``
      - at least 60 deg
-     - 82.69, met
-     - 76.3, met
-     - 74.99, met
-     - 75.4, met
-     - 83.04, met
-     - 80.17, met
-     - 78.75, met
+     - 81.78, met
+     - 75.26, met
+     - 74.23, met
+     - 74.12, met
+     - 82.37, met
+     - 79.25, met
+     - 77.69, met
    * - ``settle.settle_us``
      - at most 2 us
-     - 1.284, met
-     - 0.8241, met
-     - 0.8398, met
-     - 0.8256, met
-     - 1.292, met
-     - 1.04, met
+     - 1.28, met
+     - 0.8205, met
+     - 0.8371, met
+     - 0.822, met
+     - 1.285, met
      - 1.036, met
+     - 1.031, met
    * - ``settle.step_v``
      -
      - 1.097
-     - 0.8822
-     - 0.898
+     - 0.8821
+     - 0.8979
      - 0.8819
      - 1.097
-     - 0.9869
-     - 0.9867
+     - 0.9868
+     - 0.9866
    * - ``settle.x_sample_v``
      -
-     - 1.236
-     - 2.081
-     - 1.258
-     - 1.326
-     - 1.978
-     - 1.707
-     - 1.643
+     - 1.253
+     - 2.094
+     - 1.277
+     - 1.341
+     - 1.993
+     - 1.721
+     - 1.657
    * - ``settle.out_min_hold_v``
      -
-     - 1.059
-     - 1.936
-     - 1.039
-     - 1.165
-     - 1.838
-     - 1.547
-     - 1.494
+     - 1.042
+     - 1.928
+     - 1.025
+     - 1.15
+     - 1.829
+     - 1.536
+     - 1.481
    * - ``settle.mc_vds_sample_edge_v``
      -
-     - 0.05266
-     - 0.9533
-     - 0.07146
-     - 0.0646
-     - 0.8228
-     - 0.4236
-     - 0.415
+     - 0.05605
+     - 0.9733
+     - 0.0798
+     - 0.0724
+     - 0.8441
+     - 0.4472
+     - 0.4345
    * - ``settle.mc_vds_hold_edge_v``
      -
-     - 0.2091
-     - 1.133
-     - 0.2719
-     - 0.2511
-     - 1.102
-     - 0.6908
-     - 0.685
+     - 0.1865
+     - 1.119
+     - 0.254
+     - 0.2299
+     - 1.087
+     - 0.674
+     - 0.6658
    * - ``phases.gap_wake_sample_ns``
      -
-     - 2.51
+     - 2.509
      - 1.264
-     - 2.118
+     - 2.117
      - 1.821
      - 1.746
-     - 1.731
-     - 1.731
+     - 1.732
+     - 1.732
    * - ``phases.gap_sample_hold_ns``
      -
-     - 2.45
+     - 2.452
      - 1.24
-     - 2.073
+     - 2.074
      - 1.79
-     - 1.707
-     - 1.702
-     - 1.695
+     - 1.706
+     - 1.701
+     - 1.694
    * - ``phases.gap_read_sample_ns``
      -
      - 2.488
      - 1.23
      - 2.086
-     - 1.784
+     - 1.783
      - 1.706
      - 1.699
      - 1.698
@@ -504,27 +504,27 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
      - 1.24
      - 2.074
      - 1.79
-     - 1.706
-     - 1.702
+     - 1.707
+     - 1.701
      - 1.695
    * - ``phases.gap_min_ns``
      - at least 1 ns
-     - 2.45, met
+     - 2.452, met
      - 1.23, met
-     - 2.073, met
-     - 1.784, met
+     - 2.074, met
+     - 1.783, met
      - 1.706, met
      - 1.699, met
-     - 1.695, met
+     - 1.694, met
    * - ``phases.gap_max_ns``
      - at most 5 ns
-     - 2.51, met
+     - 2.509, met
      - 1.264, met
-     - 2.118, met
+     - 2.117, met
      - 1.821, met
      - 1.746, met
-     - 1.731, met
-     - 1.731, met
+     - 1.732, met
+     - 1.732, met
    * - ``phases.overlap_ns``
      - at most 0 ns
      - 0, met
@@ -617,121 +617,121 @@ cell ends with signoff's verdict at that crossing. A run that gave no figures is
      - 0
    * - ``phases.sleep_from_vdd_v``
      -
-     - 0.9082
-     - 0.8128
-     - 0.7481
-     - 0.9359
-     - 0.7718
-     - 0.8977
-     - 0.8799
+     - 0.9083
+     - 0.8138
+     - 0.7491
+     - 0.9387
+     - 0.7721
+     - 0.898
+     - 0.88
    * - ``phases.novddd_vdd_na``
      -
-     - 0.4128
-     - 0.4831
-     - 2.009
-     - 0.9894
-     - 2.59
-     - 0.3537
-     - 0.255
+     - 0.4041
+     - 0.5346
+     - 2.389
+     - 0.9872
+     - 3.789
+     - 0.2852
+     - 0.2195
    * - ``phases.vddd_rise_vdd_na``
      -
      - 975.8
      - 1843
      - 1127
      - 1045
-     - 1653
+     - 1654
      - 1374
-     - 1295
+     - 1297
    * - ``phases.sleep_vdd_na``
      -
-     - 0.3834
-     - 0.4625
-     - 2.042
-     - 0.8169
-     - 2.705
-     - 0.3253
-     - 0.2169
+     - 0.3801
+     - 0.54
+     - 2.478
+     - 0.8126
+     - 3.949
+     - 0.2704
+     - 0.1842
    * - ``pedestal.pedestal_na``
      - at most 200 nA
-     - 11.41 to 19.7, met
-     - 10.56 to 22.06, met
-     - 16.01 to 25.64, met
-     - 16.2 to 27.6, met
-     - 6.869 to 15.21, met
-     - 10.17 to 20, met
-     - 12.29 to 22.19, met
+     - 15.04 to 25.91, met
+     - 16.7 to 29.86, met
+     - 19.86 to 33.2, met
+     - 22.53 to 35.71, met
+     - 9.786 to 20.56, met
+     - 14.89 to 26.86, met
+     - 17.23 to 29, met
    * - ``pedestal.pedestal_signed_na``
      -
-     - -19.7 to -11.41
-     - -22.06 to -10.56
-     - -25.64 to -16.01
-     - -27.6 to -16.2
-     - -15.21 to -6.869
-     - -20 to -10.17
-     - -22.19 to -12.29
+     - -25.91 to -15.04
+     - -29.86 to -16.7
+     - -33.2 to -19.86
+     - -35.71 to -22.53
+     - -20.56 to -9.786
+     - -26.86 to -14.89
+     - -29 to -17.23
    * - ``pedestal.rt_kohm``
      -
-     - 55.07 to 55.27
-     - 44.28 to 44.44
-     - 45.08 to 45.24
-     - 44.28 to 44.44
-     - 55.07 to 55.27
-     - 49.53 to 49.71
-     - 49.53 to 49.71
+     - 54.67 to 55.09
+     - 43.96 to 44.3
+     - 44.76 to 45.09
+     - 43.96 to 44.29
+     - 54.68 to 55.09
+     - 49.18 to 49.55
+     - 49.17 to 49.54
    * - ``pedestal.x_sample_v``
      -
-     - 1.233 to 1.255
-     - 2.078 to 2.099
-     - 1.253 to 1.283
-     - 1.323 to 1.344
-     - 1.973 to 1.998
-     - 1.703 to 1.724
-     - 1.64 to 1.661
+     - 1.26 to 1.284
+     - 2.103 to 2.123
+     - 1.286 to 1.316
+     - 1.349 to 1.37
+     - 2.001 to 2.026
+     - 1.729 to 1.75
+     - 1.665 to 1.686
    * - ``pedestal.g_sample_v``
      -
-     - 1.233 to 1.255
-     - 2.078 to 2.099
-     - 1.253 to 1.283
-     - 1.323 to 1.344
-     - 1.973 to 1.998
-     - 1.703 to 1.724
-     - 1.64 to 1.661
+     - 1.26 to 1.284
+     - 2.103 to 2.123
+     - 1.286 to 1.316
+     - 1.349 to 1.37
+     - 2.001 to 2.026
+     - 1.729 to 1.75
+     - 1.665 to 1.686
    * - ``pedestal.x_step_v``
      -
-     - 0.07339 to 0.1282
-     - 0.05092 to 0.107
-     - 0.1248 to 0.1785
-     - 0.06364 to 0.1203
-     - 0.04089 to 0.09313
-     - 0.0625 to 0.1177
-     - 0.04821 to 0.105
+     - 0.1527 to 0.1851
+     - 0.1185 to 0.1521
+     - 0.2059 to 0.2363
+     - 0.1395 to 0.1738
+     - 0.112 to 0.1425
+     - 0.1328 to 0.1657
+     - 0.1215 to 0.1553
    * - ``pedestal.out_min_hold_v``
      -
-     - 1.102 to 1.181
-     - 1.97 to 2.047
-     - 1.073 to 1.156
-     - 1.2 to 1.279
-     - 1.88 to 1.957
-     - 1.584 to 1.661
-     - 1.533 to 1.612
+     - 1.072 to 1.114
+     - 1.948 to 1.989
+     - 1.045 to 1.088
+     - 1.172 to 1.214
+     - 1.857 to 1.897
+     - 1.561 to 1.601
+     - 1.507 to 1.549
    * - ``pedestal.mc_vds_sample_edge_v``
      -
-     - 0.05211 to 0.05803
-     - 0.9563 to 1.053
-     - 0.07085 to 0.0902
-     - 0.06423 to 0.09966
-     - 0.8248 to 0.9172
-     - 0.425 to 0.5152
-     - 0.4165 to 0.5069
+     - 0.05556 to 0.06205
+     - 0.9704 to 1.034
+     - 0.07911 to 0.09719
+     - 0.07185 to 0.09968
+     - 0.84 to 0.9053
+     - 0.4448 to 0.5098
+     - 0.4327 to 0.496
    * - ``pedestal.mc_vds_hold_edge_v``
      -
-     - 0.4202 to 0.5112
-     - 1.308 to 1.395
-     - 0.4641 to 0.5594
-     - 0.4404 to 0.5318
-     - 1.294 to 1.381
-     - 0.8819 to 0.9714
-     - 0.8799 to 0.9711
+     - 0.384 to 0.4374
+     - 1.28 to 1.333
+     - 0.4297 to 0.4854
+     - 0.4064 to 0.4604
+     - 1.265 to 1.317
+     - 0.8524 to 0.9049
+     - 0.8481 to 0.9013
 
 Run
 ---
@@ -743,5 +743,5 @@ Run
      - Revision
      - Command
    * - 2026-12-23
-     - 13178ec
-     - ``signoff sim crossings/crossings.toml startup stab_in inmove stab_mem stab_sample stab_tia settle phases --corner X -j 4 --out build/crossings/X/blocks, and pedestal --samples 5 into build/crossings/X/pedestal, for X in ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf fs``
+     - 2331b26
+     - ``signoff sim crossings/crossings.toml startup stab_in inmove stab_mem stab_sample stab_tia settle phases --corner X -j 8 --out build/crossings/X/blocks, and pedestal --samples 5 into build/crossings/X/pedestal, for X in ss_hot ff_cold ff_hot_low ss_bcs ff_wcs sf fs``

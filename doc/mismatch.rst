@@ -25,32 +25,32 @@ Values are in nA.
      - Pedestal row
    * - tt
      - 100 of 100
-     - -14.7
-     - 13.2
-     - -44.1
-     - 16.6
-     - 10.8
-     - 44.1
+     - -15.9
+     - 11.7
+     - -44.6
+     - 17.3
+     - 9.5
+     - 44.6
      - within
      - met
    * - slow
      - 100 of 100
-     - -12.1
-     - 12.1
-     - -39.0
-     - 14.2
-     - 9.5
-     - 39.0
+     - -13.2
+     - 10.7
+     - -39.9
+     - 14.7
+     - 8.4
+     - 39.9
      - within
      - met
    * - fast
      - 100 of 100
-     - -15.2
-     - 14.6
-     - -48.6
-     - 17.5
-     - 11.7
-     - 48.6
+     - -16.6
+     - 13.0
+     - -47.4
+     - 18.4
+     - 10.3
+     - 47.4
      - within
      - met
 
@@ -64,5 +64,5 @@ Run
      - Revision
      - Command
    * - 2026-12-23
-     - 13178ec
-     - ``signoff sim signoff/kirdarkcancel.toml pedestal --corner C --samples 100 -j 4 --out build/mismatch/C, for C in tt slow fast``
+     - 2331b26-dirty
+     - ``signoff sim signoff/kirdarkcancel.toml pedestal --corner C --samples 100 -j 8 --out build/mismatch/C, for C in tt slow fast``

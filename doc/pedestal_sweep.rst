@@ -18,29 +18,29 @@ Values are the signed pedestal in nA. The specification's limit is 200 nA in mag
    * - 0
      - -15.1
      - -11.7
-     - -19.8
+     - -20.0
    * - 2
-     - -15.3
-     - -12.0
-     - -19.2
+     - -15.4
+     - -12.1
+     - -19.5
    * - 4
-     - -15.3
-     - -12.1
-     - -18.3
+     - -15.4
+     - -12.3
+     - -18.7
    * - 6
-     - -15.1
-     - -12.1
-     - -17.2
+     - -15.3
+     - -12.3
+     - -17.6
    * - 8
-     - -14.8
-     - -11.9
-     - -15.9
+     - -15.0
+     - -12.2
+     - -16.4
    * - 10
-     - -14.3
-     - -11.6
-     - -14.7
+     - -14.6
+     - -11.9
+     - -15.2
 
-The largest magnitude is 19.8 nA, at fast with 0 uA of dark current.
+The largest magnitude is 20.0 nA, at fast with 0 uA of dark current.
 The transimpedance of the same runs, from the 10 uA step after the read, in kOhm:
 
 .. list-table::
@@ -53,7 +53,7 @@ The transimpedance of the same runs, from the 10 uA step after the read, in kOhm
      - 49.38
      - 49.38
    * - slow
-     - 53.93
+     - 53.92
      - 53.93
    * - fast
      - 44.94
@@ -72,5 +72,5 @@ Run
      - Revision
      - Command
    * - 2026-12-23
-     - b6c6385-dirty
-     - ``signoff sim sweeps/pedestal_sweep.toml pedestal_dark --corner tt,slow,fast --at dark=0,2,4,6,8,10 -j 3 --out build/pedestal_sweep``
+     - 2331b26-dirty
+     - ``signoff sim sweeps/pedestal_sweep.toml pedestal_dark --corner tt,slow,fast --at dark=0,2,4,6,8,10 -j 8 --out build/pedestal_sweep``

@@ -111,7 +111,7 @@ wiring adds 219 fF. The bias, the op-amp with Rf and Cf and the phase driver are
 The sequencer, placed and routed by the stock flow, has a 62.4 x 60.5 um core. Pedestal and
 settling with the core as schematic and as extraction are compared in doc/extracted.rst, from
 the same CI run. Records outside CI are in doc/mismatch.rst (100 mismatch samples at each
-corner), doc/crossings.rst (seven corner crossings) and doc/pedestal_sweep.rst (the pedestal
+corner, worst 47.4 nA at fast), doc/crossings.rst (seven corner crossings, every row met) and doc/pedestal_sweep.rst (the pedestal
 against dark current); each names the revision it was run on.
 
 ![The drawn core: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter and booster capacitors above](doc/core_layout.png)
