@@ -118,22 +118,34 @@ proc records::conditions {run_sp} {
 
 # TOML reader
 
-# Line without its comment; a # inside a string stays
-proc records::strip_comment {line} {
+# Positions of the characters of a line that stand outside strings, and whether a string is
+# still open at its end
+proc records::unquoted {text} {
+    set positions {}
     set quoted 0
     set escaped 0
-    set index 0
-    foreach char [split $line ""] {
+    set index -1
+    foreach char [split $text ""] {
+        incr index
         if {$escaped} {
             set escaped 0
         } elseif {$quoted && $char eq "\\"} {
             set escaped 1
         } elseif {$char eq "\""} {
             set quoted [expr {!$quoted}]
-        } elseif {$char eq "#" && !$quoted} {
+        } elseif {!$quoted} {
+            lappend positions $index
+        }
+    }
+    return [list $positions $quoted]
+}
+
+# Line without its comment; a # inside a string stays
+proc records::strip_comment {line} {
+    foreach index [lindex [unquoted $line] 0] {
+        if {[string index $line $index] eq "#"} {
             return [string trim [string range $line 0 [expr {$index - 1}]]]
         }
-        incr index
     }
     return [string trim $line]
 }
@@ -152,34 +164,28 @@ proc records::scalar {text where} {
 # Pieces of a one-line array or inline table, split at the commas that stand outside strings
 # and brackets
 proc records::split_items {text where} {
+    lassign [unquoted $text] positions open
     set items {}
-    set item ""
+    set start 0
     set depth 0
-    set quoted 0
-    set escaped 0
-    foreach char [split $text ""] {
-        if {$escaped} {
-            set escaped 0
-        } elseif {$quoted && $char eq "\\"} {
-            set escaped 1
-        } elseif {$char eq "\""} {
-            set quoted [expr {!$quoted}]
-        } elseif {!$quoted && $char in {[ \{}} {
-            incr depth
-        } elseif {!$quoted && $char in {] \}}} {
-            incr depth -1
-        } elseif {!$quoted && $depth == 0 && $char eq ","} {
-            lappend items [string trim $item]
-            set item ""
-            continue
+    foreach index $positions {
+        switch -- [string index $text $index] {
+            "\[" - "\{" { incr depth }
+            "\]" - "\}" { incr depth -1 }
+            "," {
+                if {$depth == 0} {
+                    lappend items [string trim [string range $text $start [expr {$index - 1}]]]
+                    set start [expr {$index + 1}]
+                }
+            }
         }
-        append item $char
     }
-    if {$quoted || $depth != 0} {
+    if {$open || $depth != 0} {
         error "$where: unbalanced quotes or brackets in \"$text\""
     }
-    if {[string trim $item] ne ""} {
-        lappend items [string trim $item]
+    set last [string trim [string range $text $start end]]
+    if {$last ne ""} {
+        lappend items $last
     }
     return $items
 }
