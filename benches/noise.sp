@@ -1,4 +1,4 @@
-noise: read-path noise of out - vref in HOLD from .noise, plus sampled kT/C on the hold capacitor times gm of M1
+noise: spectra by device of out - vref in HOLD and of g in SAMPLE, combined by benches/noise.tcl
 .include benches/loops.spice
 
 vvdd vdd 0 {vdd}
@@ -22,11 +22,8 @@ vsample s1x x 0
 vtia out ao 0
 xloops vdd 0 in out vref g pwr pwr_b s0 s0_b s1 s1_b s2 s2_b bo mg gca gcm s1x x ao out loops
 
-* held gate, noiseless so that the sampled noise is added once, below
+* held gate in HOLD, noiseless because the noise held on g is the sampled part
 vgset gset 0 2
-
-* temperature in kelvin for kT/C
-bkelvin kelvin 0 v = temper + 273.15
 rgset gset g 1e9 noisy=0
 
 * ngspice refuses .noise under KLU, so pin Sparse 1.3
@@ -34,12 +31,23 @@ rgset gset g 1e9 noisy=0
 
 .control
 set num_threads=1
+set filetype=ascii
 
+* SAMPLE
 op
 let supply = v(vdd)
 let held = v(g)
 set supply_v = "$&supply"
 set held_v = "$&held"
+
+* Spectra by device come from the analysis's first plot, which stays one behind the
+* current plot. A failed analysis leaves the previous plot current, so noise.tcl checks
+* that each file is a fresh spectral plot.
+noise v(g) ipd dec 20 1k 1g 1
+setplot previous
+write noise_sample.raw
+
+* HOLD
 alter vs1 dc = 0
 alter vs1_b dc = $supply_v
 alter vs2 dc = $supply_v
@@ -58,7 +66,6 @@ else
   echo "noise: the dark operating point lost g, y or the zero reading"
   quit 1
 end
-set kelvin = "$&v(kelvin)"
 alter ipd dc = 20u
 op
 if abs(v(g) - $held_v) < 10m and abs(v(xloops.y) - v(vref)) < 1m
@@ -84,27 +91,19 @@ let gm1 = abs($out_nudged - $out_dark)/rt/5m
 set rt_v = "$&rt"
 set gm1_v = "$&gm1"
 
-* differential output first, as the ADC reads it, then out alone
-noise v(out, vref) ipd dec 20 1k 1g 1
-print all > noise_all.txt
-set onoise_v = "$&onoise_total"
-noise v(out) ipd dec 20 1k 1g 1
-print all > noise_single_all.txt
-set onoise_single_v = "$&onoise_total"
+print rt gm1 > noise_gains.txt
 
-let read_na = $onoise_v/$rt_v*1e9
-let read_single_na = $onoise_single_v/$rt_v*1e9
-let ktc_na = sqrt(1.380649e-23*$kelvin/2p)*$gm1_v*1e9
-let total_na = sqrt(read_na^2 + ktc_na^2)
-let total_single_na = sqrt(read_single_na^2 + ktc_na^2)
+* out - vref as the ADC reads it, then out alone
+noise v(out, vref) ipd dec 20 1k 1g 1
+setplot previous
+write noise_read.raw
+noise v(out) ipd dec 20 1k 1g 1
+setplot previous
+write noise_read_single.raw
+
 let gm1_us = $gm1_v*1e6
 let rt_kohm = $rt_v/1e3
-echo "read_noise_na = $&read_na"
-echo "read_noise_single_na = $&read_single_na"
-echo "ktc_noise_na = $&ktc_na"
 echo "gm1_us = $&gm1_us"
 echo "rt_kohm = $&rt_kohm"
-echo "noise_single_na = $&total_single_na"
-echo "noise_na = $&total_na"
 .endc
 .end
