@@ -379,10 +379,12 @@ proc datasheet::sleep_lines {root} {
     return $lines
 }
 
-# noise_contributors.txt: device, uV rms at out and share of the output noise power
+# noise_contributors.txt: device, its read, sampled and combined nA rms at a
+# hold of 20 cycles, and its share of the combined power
 proc datasheet::contributors {file} {
     set lines [split [string trim [records::read_text $file]] \n]
-    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne {device uV_rms share_pct}} {
+    set header {device read_nA sampled_nA combined_nA share_pct}
+    if {[regexp -all -inline {\S+} [lindex $lines 0]] ne $header} {
         error "$file: unexpected header \"[lindex $lines 0]\""
     }
     set entries {}
@@ -390,11 +392,14 @@ proc datasheet::contributors {file} {
     foreach line [lrange $lines 1 end] {
         incr line_number
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 3} {
-            error "$file:$line_number: [llength $fields] fields, the header has 3"
+        if {[llength $fields] != [llength $header]} {
+            error "$file:$line_number: [llength $fields] fields, the header has [llength $header]"
         }
-        lassign $fields device uv share
-        lappend entries [list $device [records::number $uv $file:$line_number] [records::number $share $file:$line_number]]
+        set entry [list [lindex $fields 0]]
+        foreach value [lrange $fields 1 end] {
+            lappend entry [records::number $value $file:$line_number]
+        }
+        lappend entries $entry
     }
     if {[llength $entries] == 0} {
         error "$file: no contributors"
@@ -409,20 +414,24 @@ proc datasheet::noise_lines {root} {
     set parts {}
     foreach corner $corners {
         set folder [corner_folder $root noise $corner]
-        set deck [run_figures $folder {noise_na noise_single_na read_noise_na ktc_noise_na} run.log]
-        set post [run_figures $folder {output_noise_uv bias_share_pct}]
-        lappend totals [list $corner [format %.2f [dict get $deck noise_na]] \
-            [format %.2f [dict get $deck noise_single_na]] [format %.2f [dict get $deck read_noise_na]] [format %.2f [dict get $deck ktc_noise_na]] \
-            [format %.0f [dict get $post output_noise_uv]] [format %.1f [dict get $post bias_share_pct]] \
-            [source_of $root noise [list [dict create corner $corner point $corner sample "" statistic ""]]]]
+        set post [run_figures $folder {noise_na noise_hold4_na noise_hold63_na read_noise_na sampled_noise_na
+            noise_single_na bias_share_pct}]
+        set line [list $corner]
+        foreach name {noise_na noise_hold4_na noise_hold63_na read_noise_na sampled_noise_na noise_single_na} {
+            lappend line [format %.2f [dict get $post $name]]
+        }
+        lappend line [format %.1f [dict get $post bias_share_pct]] \
+            [source_of $root noise [list [dict create corner $corner point $corner sample "" statistic ""]]]
+        lappend totals $line
         set shown 0
         foreach entry [contributors [file join $folder noise_contributors.txt]] {
             if {[incr shown] > $contributors_shown} {
                 break
             }
-            lassign $entry device uv share
+            lassign $entry device read sampled combined share
             regsub {^xloops\.} $device {} device
-            lappend parts [list $corner "``$device``" [format %.0f $uv] [format %.1f $share]]
+            lappend parts [list $corner "``$device``" [format %.2f $read] [format %.2f $sampled] \
+                [format %.2f $combined] [format %.1f $share]]
         }
     }
     return [list $totals $parts]
@@ -636,15 +645,20 @@ proc datasheet::document {options} {
     append text "\n\n"
 
     append text "Input-referred noise\n~~~~~~~~~~~~~~~~~~~~\n\n"
-    append text "The noise is an estimate, since ngspice has no periodic noise analysis. The read path's\n"
-    append text "output noise from .noise in HOLD is referred to the input by the transimpedance, and the\n"
-    append text "sampled kT/C of the hold capacitor times the memory transistor's gm is added in power. The\n"
-    append text "total, the read path, the output noise and the bias's share are those of ``out`` - ``vref``,\n"
-    append text "as a pseudo-differential converter reads them; the single-ended total of ``out`` alone is\n"
-    append text "given beside them.\n\n"
-    append text [records::list_table {Corner {Total (nA rms)} {out alone (nA rms)} {Read path (nA rms)} {Sampled kT/C (nA rms)} {At out - vref (uV rms)} {Bias share (%)} Netlist} $noise_totals]
-    append text "\n\nThe largest contributors at each corner, with their share of the output noise power:\n\n"
-    append text [records::list_table {Corner Device {At out (uV rms)} {Share (%)}} $noise_parts]
+    append text "The noise is an estimate, since ngspice has no periodic noise analysis. Two .noise analyses\n"
+    append text "give each device's spectrum. The read part S_r is the spectrum of ``out`` - ``vref`` in HOLD over\n"
+    append text "the transimpedance squared, and the sampled part S_s is the spectrum of ``g`` in SAMPLE times the\n"
+    append text "memory transistor's gm squared. The noise held on ``g`` at the end of SAMPLE is subtracted from\n"
+    append text "the same noise as the channel reads it a hold T later, so each device adds the integral over\n"
+    append text "frequency of S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T). The memory transistor's own noise in S_s\n"
+    append text "stands for the kT/C of the hold capacitor. The combined figure is given at holds of 20 clock\n"
+    append text "cycles (10 us), 4 and 63 cycles, beside the read and sampled parts alone. All are those of\n"
+    append text "``out`` - ``vref``, as a pseudo-differential converter reads them, and the figure of ``out``\n"
+    append text "alone, with the same sampled part at 20 cycles, is given beside them. The bias's share is that\n"
+    append text "of the combined power at 20 cycles.\n\n"
+    append text [records::list_table {Corner {20 cycles (nA rms)} {4 cycles (nA rms)} {63 cycles (nA rms)} {Read path (nA rms)} {Sampled (nA rms)} {out alone (nA rms)} {Bias share (%)} Netlist} $noise_totals]
+    append text "\n\nThe largest contributors at each corner, by their combined power at 20 cycles:\n\n"
+    append text [records::list_table {Corner Device {Read (nA rms)} {Sampled (nA rms)} {Combined (nA rms)} {Share (%)}} $noise_parts]
     append text "\n\n"
 
     append text "Area of the drawn core\n~~~~~~~~~~~~~~~~~~~~~~\n\n"

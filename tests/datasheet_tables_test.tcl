@@ -22,7 +22,12 @@ set frame_figures {
     slow {read_ua 10.4 active_mw 0.45 pd_ua 0.30 pd_vddd_ua 0.28}
     fast {read_ua 8.98 active_mw 0.55 pd_ua 0.912 pd_vddd_ua 0.74}
 }
-set noise_figures {tt {9.41 9.24 1.78 11.3} slow {10.2 10.0 1.9 12.85} fast {12.5 12.3 2.1 14.0}}
+# noise: combined at 20, 4 and 63 cycles, read, sampled, out alone, bias share
+set noise_figures {
+    tt {9.41 8.02 10.1 5.73 6.96 10.5 58.36}
+    slow {10.2 8.9 10.95 4.68 5.81 12.85 56.85}
+    fast {12.5 10.2 13.4 7.12 8.08 14.0 60.48}
+}
 # vdd, and out and vref at the end of the frame
 set sleep_levels {tt {3.3 1.54 2.71} slow {3.0 1.56 2.30} fast {3.6 1.39 3.15}}
 
@@ -109,10 +114,12 @@ proc models_run {name} {
         }
         write [file join $folder spec frame $corner post.log] $text
         frame_data [file join $folder spec frame $corner frame.dat] $corner
-        lassign [dict get $::noise_figures $corner] total read ktc single
+        lassign [dict get $::noise_figures $corner] total hold4 hold63 read sampled single bias
         set noise [file join $folder spec noise $corner]
-        write [file join $noise run.log] "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nread_noise_na = $read\nktc_noise_na = $ktc\nnoise_single_na = $single\nnoise_na = $total\n"
-        write [file join $noise post.log] "output_noise_uv = 456.35\ntop_share_pct = 27.5\nbias_share_pct = 88.46\n"
+        write [file join $noise run.log] "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\ngm1_us = 38.758\nrt_kohm = 49.383\n"
+        write [file join $noise post.log] [join [list "read_noise_na = $read" "sampled_noise_na = $sampled" \
+            "noise_na = $total" "noise_hold4_na = $hold4" "noise_hold63_na = $hold63" "read_noise_single_na = 6.07" \
+            "noise_single_na = $single" "output_noise_uv = 282.87" "top_share_pct = 17.99" "bias_share_pct = $bias"] \n]\n
         file copy -force [file join $::cases noise_contributors.txt] $noise
         write [file join $folder spec model $corner command.log] [model_log $corner]
     }
@@ -221,11 +228,12 @@ case missing_frame_data {
 case noise {
     set tables [tables_of $models $core]
     set rows [rows_by_first [lindex $tables 4]]
-    expect_equal slow [dict get $rows slow] {10.20 12.85 10.00 1.90 456 88.5 {schematic, no core}}
+    expect_equal slow [dict get $rows slow] {10.20 8.90 10.95 4.68 5.81 12.85 56.9 {schematic, no core}}
+    expect_equal fast [dict get $rows fast] {12.50 10.20 13.40 7.12 8.08 14.00 60.5 {schematic, no core}}
     set parts [lindex $tables 5]
     expect_equal "contributor count" [llength $parts] 16
-    expect_equal "first contributor" [lindex $parts 1] {tt ``xbias.xmn1`` 240 27.5}
-    expect_equal "fifth contributor" [lindex $parts 5] {tt ``xbias.xmo6`` 141 9.5}
+    expect_equal "first contributor" [lindex $parts 1] {tt ``xbias.xmn1`` 3.81 3.96 4.12 18.6}
+    expect_equal "fifth contributor" [lindex $parts 5] {tt ``xmem.xm1`` 1.59 2.21 2.52 6.9}
 }
 
 case area_and_run {
@@ -295,6 +303,26 @@ case row_not_configured {
     set folder [models_run unknown_row]
     write [file join $folder spec values.csv] "[text_of [file join $cases values.csv]]stray,tt,1.0,nA,schematic\n"
     expect_refused {holds row stray, which the configuration does not define} "accepted a row from elsewhere" {tables_of $folder $core}
+}
+
+case missing_noise_figure {
+    set folder [models_run no_hold63]
+    set log [file join $folder spec noise fast post.log]
+    write $log [regsub -line {^noise_hold63_na = .*\n} [text_of $log] {}]
+    expect_refused {no noise_hold63_na} "accepted a noise run without the 63-cycle figure" {tables_of $folder $core}
+}
+
+case old_noise_contributors {
+    set folder [models_run old_contributors]
+    write [file join $folder spec noise tt noise_contributors.txt] "device uV_rms share_pct\nxloops.xbias.xmn1 239.51 27.5\n"
+    expect_refused {unexpected header} "accepted contributors without the read, sampled and combined parts" {tables_of $folder $core}
+}
+
+case short_noise_contributor {
+    set folder [models_run short_contributor]
+    set file [file join $folder spec noise slow noise_contributors.txt]
+    write $file "[text_of $file]xloops.xin.xmdn 1.65 1.91 6.2\n"
+    expect_refused {4 fields, the header has 5} "accepted a contributor line without its combined part" {tables_of $folder $core}
 }
 
 case missing_noise_contributors {
