@@ -260,6 +260,62 @@ a larger core (5.8 nA) and low-gm outputs on top of both (4.9 nA, 32.5% share). 
 that is met today, the start-up on a supply ramp, the start-up time, wake from the filter
 states or the track intercept, so the two noise rows stay pending.
 
+Noise sampled onto g
+--------------------
+
+The noise bench used to add only M1's kT/C on the 2 pF hold capacitor (1.8 nA at typical) to
+the read path. M1 samples all the noise on ``g`` at the end of SAMPLE, though, the input stage
+and I_B0 included, and the hold subtracts it from the same noise as the channel reads it, which
+cancels only below about 1/(2 pi T). The bench now runs ``.noise`` of ``g`` in SAMPLE beside
+``out`` - ``vref`` in HOLD, with a summary at every point so that ngspice keeps each device's
+spectrum in the analysis's first plot. The deck writes those plots as ASCII raw files (about
+5 MB each), and ``benches/noise.tcl`` adds up, device by device, the integral of
+S_r + S_s - 2 sqrt(S_r S_s) cos(2 pi f T). At 10 us the cosine turns faster than the grid of
+20 points a decade above about 100 kHz, so it is integrated exactly on eight sub-steps of each
+step. M1's own channel noise in S_s replaces the separate kT/C term. The schematic gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Read (nA)
+     - Sampled (nA)
+     - 4 cycles (nA)
+     - 20 cycles (nA)
+     - 63 cycles (nA)
+     - Bias share (%)
+   * - tt
+     - 5.73
+     - 6.96
+     - 6.75
+     - 7.94
+     - 8.52
+     - 58.4
+   * - slow
+     - 4.68
+     - 5.81
+     - 5.51
+     - 6.51
+     - 7.04
+     - 56.9
+   * - fast
+     - 7.12
+     - 8.08
+     - 8.21
+     - 9.57
+     - 10.21
+     - 60.5
+
+With no hold the sum falls to the difference of the two parts' roots (3.9 nA at typical), and
+a long hold tends to their power sum (9.0 nA). Adding the whole read path to the sampled power
+above 16 kHz, which is 75% of it, gives 8.3 nA at typical and 10.0 nA at fast. The estimate by
+device is lower because the read path's own noise below 16 kHz cancels as well for devices that
+appear in both, above all the beta multiplier's flicker noise. The bias's share of the combined
+power is smaller than its 74% of the read path, since the input stage's ``mbst``, ``mb0a`` and
+``mb0b`` and M1 itself are sampled far more than they are read. The stretch row holds at every
+corner, and ``noise_adc`` misses by more at fast (9.6 nA against 6). The bench takes about
+12.5 s at typical instead of 5 s, for three analyses and their files.
+
 Long SLEEP at the print step
 ----------------------------
 
