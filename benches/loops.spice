@@ -6,7 +6,7 @@ xbias vdd vss pwr pwr_b ibn_in ibp_in ibn_mem ibn_amp vref vbp_track bias
 xin vdd vss in x ibn_in ibp_in pwr_b bo mg rgc_in
 xmem vdd g d1 gcm x mem
 xamp vdd vss d1 gca ibn_mem mem_amp
-xs0 vbp_track g s0 s0_b vdd vss tg
+xs0 g s0_b vbp_track vdd sg13_hv_pmos w=4u l=0.45u ng=1 m=1
 xs1 g s1x s1 s1_b vdd vss tg_sample
 xs2 x y s2 s2_b vdd vss tg
 xwx x vss cparasitic c=20f

@@ -15,7 +15,7 @@ vs2_b s2_b 0 {vdd}
 
 * two copies: one takes the voltage injection, the other the current injection
 xbias_v vdd 0 pwr pwr_b ibn_in_v ibp_in_v ibn_mem_v ibn_amp_v vref_v vbp_track_v bias
-xcore_v vdd 0 in_v y_v vbp_track_v ibn_in_v ibp_in_v ibn_mem_v pwr_b s0 s0_b s1 s1_b s2 s2_b core
+xcore_v vdd 0 in_v y_v vbp_track_v ibn_in_v ibp_in_v ibn_mem_v pwr_b s0_b s1 s1_b s2 s2_b core
 xamp_v vdd 0 vref_v y_v ao_v ibn_amp_v pwr opamp
 xrf_v y_v out_v 0 rppd w=0.5u l=97u m=1 b=0
 xcf_v y_v out_v cap_cmim w=52u l=52u m=1
@@ -26,7 +26,7 @@ cpd_v in_v 0 2p
 cload_v out_v 0 5p
 
 xbias_i vdd 0 pwr pwr_b ibn_in_i ibp_in_i ibn_mem_i ibn_amp_i vref_i vbp_track_i bias
-xcore_i vdd 0 in_i y_i vbp_track_i ibn_in_i ibp_in_i ibn_mem_i pwr_b s0 s0_b s1 s1_b s2 s2_b core
+xcore_i vdd 0 in_i y_i vbp_track_i ibn_in_i ibp_in_i ibn_mem_i pwr_b s0_b s1 s1_b s2 s2_b core
 xamp_i vdd 0 vref_i y_i ao_i ibn_amp_i pwr opamp
 xrf_i y_i out_i 0 rppd w=0.5u l=97u m=1 b=0
 xcf_i y_i out_i cap_cmim w=52u l=52u m=1

@@ -1,14 +1,16 @@
-supply_step: 10 uA dark sampled, vdd stepped by dv in the middle of the 10 us hold, read at zero signal; runs at dv = 0, +100 mV and -100 mV
+supply_step: 10 uA dark sampled, vdd stepped by +100 or -100 mV at four moments of the 10 us hold, read at zero signal, against the same frame without a step
 .include spice/afe.spice
 .include spice/core.spice
 .include spice/tia.spice
 .include spice/phases.spice
 .include benches/drive.spice
 
-.param dv=0
+* moment 1 is 0.1 us after the HOLD edge, 2 mid-HOLD, 3 and 4 are 1 and 0.5 us before the read at 17.9 us
+.param dv=0 moment=2
+.param step_at={moment == 1 ? 8.1u : moment == 2 ? 13u : moment == 3 ? 16.9u : 17.4u}
 
-* supplies rise from zero; vdd steps by dv in 20 ns at 13 us, the middle of HOLD
-vvdd vdd 0 pwl(0 0 0.5u {vdd} 13u {vdd} 13.02u {vdd+dv})
+* supplies rise from zero; vdd steps by dv in 20 ns
+vvdd vdd 0 pwl(0 0 0.5u {vdd} {step_at} {vdd} {step_at+20n} {vdd+dv})
 vvddd vddd 0 pwl(0 0 0.2u {vddd})
 
 * WAKE at 1 us, SAMPLE 6 to 8 us, HOLD 8 to 18 us, READ after it
@@ -29,13 +31,16 @@ set wr_singlescale
 set wr_vecnames
 tran 10n 26u uic
 wrdata supply_step_flat.dat v(out) v(vref) v(vdd)
-alterparam dv=0.1
-reset
-tran 10n 26u uic
-wrdata supply_step_up.dat v(out) v(vref) v(vdd)
-alterparam dv=-0.1
-reset
-tran 10n 26u uic
-wrdata supply_step_down.dat v(out) v(vref) v(vdd)
+foreach moment 1 2 3 4
+  alterparam moment=$moment
+  alterparam dv=0.1
+  reset
+  tran 10n 26u uic
+  wrdata supply_step_up_{$moment}.dat v(out) v(vref) v(vdd)
+  alterparam dv=-0.1
+  reset
+  tran 10n 26u uic
+  wrdata supply_step_down_{$moment}.dat v(out) v(vref) v(vdd)
+end
 .endc
 .end

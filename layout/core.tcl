@@ -7,7 +7,6 @@ array set size {
     ma   {w 10   l 1}
     md   {w 2    l 4}
     ml   {w 2    l 4}
-    s0n  {w 2    l 0.45}
     s0p  {w 4    l 0.45}
     s1n  {w 0.6  l 0.45}
     s1p  {w 0.3  l 0.45}
@@ -220,14 +219,12 @@ select cell s1n
 move to [expr {[lindex $b 0] + 2 * $axis - $s1p_gx - $gx}]um [expr {[lindex $b 1] + $s1_gy - $gy}]um
 select clear
 set x [expr {[lindex [bbox s1n] 2] + $gap}]
-foreach inst {s2n s0n} {
-    set x [expr {[nmos $inst $x 0 $size($inst) topc 0] + $gap}]
-}
+set x [expr {[nmos s2n $x 0 $size(s2n) topc 0] + $gap}]
 foreach inst {md ml} {
     set x [expr {[nmos $inst $x 0 $size($inst)] + $gap}]
 }
 set memory_right [expr {$x - $gap}]
-foreach inst {s2p s0p s1p s1n s0n s2n} {
+foreach inst {s2p s0p s1p s1n s2n} {
     widen $inst
 }
 
@@ -259,7 +256,7 @@ foreach island {{ma m2 m1 s0p s2p s1p} {mdp mlb}} {
 }
 set prings {}
 foreach group {
-    {ma m2 m1 s0p s2p s1p s1n s2n s0n md ml}
+    {ma m2 m1 s0p s2p s1p s1n s2n md ml}
     {mdp mlb dummy1 mb0a mdn mb0b dummy2 mbst mc mcl mcb}
 } {
     set around [grow [extent $group] 2.7]
@@ -270,9 +267,9 @@ set ring_top [expr {max([lindex $prings 0 3], [lindex $prings 1 3])}]
 set row_top [lindex [extent {s1p s2p s1n s2n}] 3]
 set ring_bottom [expr {min([lindex $prings 0 1], [lindex $prings 1 1])}]
 
-# top channel, nearest the devices first; g lies between the supplies, away from x
+# top channel, nearest the devices first; g lies between lines that follow vdd, away from x
 set y [expr {$ring_top + 1.6}]
-foreach net {x vss g vdd d1 gc y vbp_track ibn_mem in bo ibn_in ibp_in} {
+foreach net {x vss vdd g d1 gc y vbp_track ibn_mem in bo ibn_in ibp_in} {
     track $net $y
     set y [expr {$y + $pitch}]
 }
@@ -281,7 +278,7 @@ set channel_top [expr {$y - $pitch}]
 # bottom channel: switch and clamp gates only
 set branch [expr {$ring_bottom - 1.2}]
 set y [expr {$branch - 1.4}]
-foreach net {s0 s0_b s2 s2_b pwr_b} {
+foreach net {s0_b s2 s2_b pwr_b} {
     track $net $y
     set y [expr {$y - $pitch}]
 }
@@ -297,7 +294,6 @@ foreach {inst terminals} {
     s1p {S g}
     s1n {D g}
     s2n {D x G s2 S y}
-    s0n {D g G s0 S vbp_track}
     md  {D ibn_mem G ibn_mem S vss}
     ml  {D gc G ibn_mem S vss}
 } {
@@ -364,10 +360,28 @@ foreach {rings net} [list $nrings vdd $prings vss] {
     }
 }
 
+# vdd shield on Metal1 under g: along its line, tied through the memory's n-ring tie, and
+# under each PMOS stub from above its device up to that line, broken only where it crosses
+# the p-ring. The g wiring would otherwise couple several fF to the substrate, and a vdd step
+# in HOLD then moves the held Vsg.
+lassign $tracks(vdd) y_vdd
+lassign $tracks(g) y_g
+set x_tie [lindex $nrings 0 0]
+set x_end [expr {[tcl::mathfunc::max {*}[lindex $tracks(g) 1]] + 1.0}]
+rect m1 [expr {$x_tie - 0.4}] [expr {$y_vdd - 0.15}] $x_end [expr {$y_g + 0.6}]
+via $x_tie $y_vdd 1 2
+set p_ring_top [lindex $prings 0 3]
+foreach {inst label} {m1 G s0p S s1p S} {
+    lassign [pin $inst $label] x y
+    set above [expr {max([lindex [bbox $inst] 3], $y + 0.45) + 0.3}]
+    rect m1 [expr {$x - 0.4}] $above [expr {$x + 0.4}] [expr {$p_ring_top - 0.45}]
+    rect m1 [expr {$x - 0.4}] [expr {$p_ring_top + 0.45}] [expr {$x + 0.4}] $y_vdd
+}
+
 # capacitors above the channel: top plates on TopMetal1, bottom plates on Metal5
 set cap_bottom [expr {$channel_top + 4.0}]
 set x 0
-foreach {inst top bottom} {ch g vdd cc gc vss cb bo vss cf ibn_in vss} {
+foreach {inst top bottom} {ch vdd g cc gc vss cb bo vss cf ibn_in vss} {
     lassign $size($inst) - w - l
     # Magic's generator stops a cmim at 30 um, though the deck allows 5625 um2 (MIM.g), so lift its limit
     box ${x}um ${cap_bottom}um ${x}um ${cap_bottom}um
@@ -379,6 +393,22 @@ foreach {inst top bottom} {ch g vdd cc gc vss cb bo vss cf ibn_in vss} {
     plates $inst $top $bottom [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
     set x [expr {$x2 + 3.0}]
 }
+
+# The hold capacitor's bottom plate is g, over a Metal4 vdd plane and inside a Metal5 vdd ring,
+# both tied to the top plate's line, so g sees no substrate. With g on the top plate the
+# extraction gives it about 7 fF to vss.
+lassign [bbox ch] x1 y1 x2 y2
+# plane as a comb of 12 um teeth, under Metal4's 30 um width limit without slits
+rect m4 [expr {$x1 - 4.0}] [expr {$y1 - 0.3}] [expr {$x2 + 2.5}] [expr {$y1 + 0.7}]
+for {set left [expr {$x1 - 4.0}]} {$left < $x2 + 2.5} {set left [expr {$left + 12.6}]} {
+    rect m4 $left [expr {$y1 - 0.3}] [expr {min($left + 12.0, $x2 + 2.5)}] [expr {$y2 + 4.0}]
+}
+vwire m4 [expr {$x1 + 3.0}] [expr {$y1 - 1.8}] [expr {$y1 - 0.3}]
+rect m5 [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x1 - 0.6}] [expr {$y2 + 2.0}]
+rect m5 [expr {$x2 + 0.6}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
+rect m5 [expr {$x1 - 2.0}] [expr {$y2 + 0.6}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
+rect m5 [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x1 - 0.3}] [expr {$y1 - 0.6}]
+rect m5 [expr {$x1 + 1.9}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y1 - 0.6}]
 
 # tracks span their stubs; every port and probed net labelled on its track
 foreach net [array names tracks] {

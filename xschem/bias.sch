@@ -49,9 +49,9 @@ T {half current for
 the cascode bias} 1695 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -260 0 0 {name=mpc3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {matches xmpc1 drain} 1695 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {weak diode, nc
-about Vgs + 0.25 V} 1545 90 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode: nc leaves mn2
+0.4 V, so vdd barely moves it} 1545 90 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 100 0 1 {name=mn4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half current for pc} 800 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -380 0 0 {name=mpd l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -100,7 +100,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2240 100 0 0 {name=mq6 l=0.5u w=1u ng=1 m=1 model
 T {power-down pull, small} 2335 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -380 0 0 {name=mq7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {power-down pull, small} 3095 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3150 -200 3 0 {name=rfp w=0.5u l=960u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3150 -200 3 0 {name=rfp w=0.5u l=960u model=rppd body=vdd spiceprefix=X b=0 m=1}
 T {0.5 x 960 um, about 0.5 MOhm} 3120 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3460 -320 2 0 {name=cfp model=cap_cmim w=58.5u l=58.5u m=1 spiceprefix=X}
 T {58.5 um square, 5
@@ -138,11 +138,12 @@ T {passes nb in boost} 3695 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3400 100 0 0 {name=kn3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {weak, so Newton
 keeps up as it ends} 3440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2100 800 3 0 {name=rt w=0.5u l=1000u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 800 3 0 {name=rt w=0.5u l=1000u model=rppd body=vdd spiceprefix=X b=0 m=1}
 T {0.5 x 1000 um on
 ct, about 1.6 us} 2070 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2200 1680 0 0 {name=ct model=cap_cmim w=45u l=45u m=1 spiceprefix=X}
-T {45 um square, 3 pF} 2215 1720 0 0 0.2 0.2 {}
+T {45 um square, 3 pF, to vdd
+so t follows vdd up} 2215 1720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 620 0 0 {name=mtu l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {holds t at vdd in SLEEP} 2030 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 980 0 0 {name=mal l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -221,12 +222,13 @@ T {cuts the replica in SLEEP} 4935 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 4840 -260 0 0 {name=mr2 l=2.5u w=1.33u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {a third of M1 at 5 uA,
 Vsg of M1 at 15 uA} 4935 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4860 -160 0 0 {name=r2 w=0.5u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4860 -160 0 0 {name=r2 w=0.5u l=115u model=rppd body=vdd spiceprefix=X b=0 m=1}
 T {60 kOhm x 5 uA gives
 the 0.3 V shift} 4875 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 5000 -160 2 0 {name=cv model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
-T {1.5 pF, filters the sink's
-noise, larger slows wake} 5015 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 5000 -160 2 0 {name=cv model=cap_cmim w=28.6u l=28.6u m=1 spiceprefix=X}
+T {1.2 pF to vdd and 0.3 pF to vss:
+vref then jumps with a vdd step
+as far as out does} 5015 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5160 -20 0 0 {name=mpk l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {parks vref at vss in SLEEP} 5255 -30 0 0 0.2 0.2 {}
 N -900 -520 -620 -520 {lab=vdd}
@@ -268,7 +270,8 @@ N 3020 260 3220 260 {lab=vss}
 N 3220 260 3420 260 {lab=vss}
 N 3420 260 4560 260 {lab=vss}
 N 4560 260 4860 260 {lab=vss}
-N 4860 260 5180 260 {lab=vss}
+N 4860 260 5080 260 {lab=vss}
+N 5080 260 5180 260 {lab=vss}
 N 5180 260 5580 260 {lab=vss}
 N 5580 260 5860 260 {lab=vss}
 N 5860 260 6040 260 {lab=vss}
@@ -659,7 +662,8 @@ N 5180 10 5180 25 {lab=vss}
 N 5180 25 5180 260 {lab=vss}
 N 5120 -20 5140 -20 {lab=pwr_b}
 N 4860 -90 5000 -90 {lab=vref}
-N 5000 -90 5180 -90 {lab=vref}
+N 5000 -90 5080 -90 {lab=vref}
+N 5080 -90 5180 -90 {lab=vref}
 N 5180 -90 5280 -90 {lab=vref}
 N 5000 -130 5000 -90 {lab=vref}
 N 5180 -90 5180 -50 {lab=vref}
@@ -730,8 +734,7 @@ N 2140 620 2160 620 {lab=pwr}
 N 2200 650 2200 800 {lab=t}
 N 2200 800 2200 1500 {lab=t}
 N 2200 1500 2200 1650 {lab=t}
-N 2200 1710 2200 1800 {lab=vss}
-N 2200 1800 2400 1800 {lab=vss}
+N 2200 1710 2200 1760 {lab=vdd}
 N 2400 1800 2580 1800 {lab=vss}
 N 2580 1800 2780 1800 {lab=vss}
 N 2780 1800 3060 1800 {lab=vss}
@@ -976,3 +979,6 @@ C {lab_pin.sym} 2720 1680 0 0 {name=l92 sig_type=std_logic lab=pwr_b}
 C {lab_wire.sym} 2890 1500 0 0 {name=l93 sig_type=std_logic lab=byp}
 C {lab_pin.sym} 3200 1500 0 1 {name=l94 sig_type=std_logic lab=byp_b}
 C {lab_pin.sym} 2800 1420 0 1 {name=l95 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2200 1760 0 0 {name=l96 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 5080 -60 0 0 {name=cvs model=cap_cmim w=14.3u l=14.3u m=1 spiceprefix=X}
+N 5080 -30 5080 260 {lab=vss}
