@@ -49,9 +49,10 @@ T {half current for
 the cascode bias} 1695 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -260 0 0 {name=mpc3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {matches xmpc1 drain} 1695 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long diode: nc leaves mn2
-0.4 V, so vdd barely moves it} 1545 90 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {long diode: nc leaves mn2 0.3 V,
+so vdd barely moves it; longer
+lost the operating point at slow} 1545 90 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 100 0 1 {name=mn4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half current for pc} 800 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -380 0 0 {name=mpd l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
