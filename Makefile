@@ -26,7 +26,7 @@ netlist: $(NETLISTS) layout
 # the drawn core, which the configurations simulate extracted
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
 	@grep -q '^wrote build/layout/core.gds' build/layout/core.log || { tail -20 build/layout/core.log; echo "magic wrote no core layout"; rm -f $@; exit 1; }

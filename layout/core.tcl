@@ -29,170 +29,7 @@ array set size {
 
 set gds build/layout/core.gds
 
-# drawing helpers, all in um
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
-proc square {layer x y side} {
-    set h [expr {$side / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $h}] [expr {$y - $h}] [expr {max($x1, $x2) + $h}] [expr {$y + $h}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set h [expr {$width / 2.0}]
-    rect $layer [expr {$x - $h}] [expr {min($y1, $y2) - $h}] [expr {$x + $h}] [expr {max($y1, $y2) + $h}]
-}
-
-# via stack from metal lo to metal hi; even metals run vertically, odd ones horizontally,
-# so each pad is as wide as its wire across it; TopVia1 lands on a 1 um Metal5 island
-proc pad {k x y} {
-    if {$k % 2} {
-        rect m$k [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    } else {
-        rect m$k [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$y + 0.2}]
-    }
-}
-
-proc via {x y lo hi} {
-    for {set k $lo} {$k < $hi} {incr k} {
-        if {$k < 5} {
-            pad $k $x $y
-            pad [expr {$k + 1}] $x $y
-            square via$k $x $y 0.2
-        } else {
-            square m5 $x $y 1.0
-            square m6 $x $y 1.64
-            square via5 $x $y 0.62
-        }
-    }
-}
-
-# tap ring on the centre line x1 y1 x2 y2: 0.4 um diffusion, one row of contacts, Metal1
-proc ring {diff contact x1 y1 x2 y2} {
-    foreach {layer h} [list $diff 0.2 m1 0.13 $contact 0.08] {
-        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]
-        rect $layer [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-        rect $layer [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]
-        rect $layer [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]
-    }
-}
-
-proc bbox {inst} {
-    select cell $inst
-    set b [box values]
-    select clear
-    return $b
-}
-
-proc pin {inst label} {
-    findlabel $inst/$label
-    return [lrange [box values] 0 1]
-}
-
-# a kit device with its lower left corner at x y; returns its right edge
-proc device {inst generator x y args} {
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::$generator $inst {*}$args guard 0 viagate 0
-    select cell $inst
-    move to ${x}um ${y}um
-    select clear
-    return [lindex [bbox $inst] 2]
-}
-
-proc nmos {inst x y sizes args} {
-    return [device $inst sg13_hv_nmos $x $y {*}$sizes nf 1 {*}$args]
-}
-
-proc pmos {inst x y sizes args} {
-    return [device $inst sg13_hv_pmos $x $y {*}$sizes nf 1 {*}$args]
-}
-
-# channel tracks: one horizontal Metal3 line per net, reached by Metal2 stubs
-set pitch 0.9
-proc track {net y} {
-    global tracks
-    set tracks($net) [list $y {}]
-}
-
-proc reach {net x} {
-    global tracks
-    lset tracks($net) 1 [concat [lindex $tracks($net) 1] $x]
-}
-
-# a Metal2 stub from a terminal to its net's track; a gate gets a Via1 on Metal1 drawn out
-# past its contact, since the contact's own Metal1 is too short to enclose the cut
-proc gate_via {x y direction} {
-    rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.45 * $direction}]
-    set y [expr {$y + 0.25 * $direction}]
-    square via1 $x $y 0.2
-    return $y
-}
-
-proc stub {inst label net} {
-    global tracks
-    lassign [pin $inst $label] x y
-    set ytrack [lindex $tracks($net) 0]
-    set direction [expr {$ytrack > $y ? 1 : -1}]
-    if {[string match G* $label]} {
-        set y [gate_via $x $y $direction]
-    }
-    vwire m2 $x [expr {$y - 0.05 * $direction}] $ytrack
-    via $x $ytrack 2 3
-    reach $net $x
-}
-
-# short devices: Metal1 for the minimum area of small contacts
-proc widen {inst} {
-    foreach label {D S} {
-        lassign [pin $inst $label] x y
-        rect m1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.45}]
-    }
-}
-
-# a capacitor's plates taken down to the tracks on Metal4: top plate at xtop, bottom at xbottom
-proc plates {inst top bottom xtop xbottom} {
-    global tracks
-    set y [lindex [bbox $inst] 1]
-    rect m6 [expr {$xtop - 0.82}] [expr {$y - 2.6}] [expr {$xtop + 0.82}] [expr {$y + 3.0}]
-    via $xtop [expr {$y - 1.8}] 4 6
-    vwire m4 $xtop [expr {$y - 1.8}] [lindex $tracks($top) 0]
-    via $xtop [lindex $tracks($top) 0] 3 4
-    reach $top $xtop
-    rect m5 [expr {$xbottom - 0.5}] [expr {$y - 1.5}] [expr {$xbottom + 0.5}] [expr {$y + 0.3}]
-    via $xbottom [expr {$y - 1.0}] 4 5
-    vwire m4 $xbottom [expr {$y - 1.0}] [lindex $tracks($bottom) 0]
-    via $xbottom [lindex $tracks($bottom) 0] 3 4
-    reach $bottom $xbottom
-}
-
-proc extent {insts} {
-    lassign [bbox [lindex $insts 0]] x1 y1 x2 y2
-    foreach inst $insts {
-        lassign [bbox $inst] a b c d
-        set x1 [expr {min($x1, $a)}]
-        set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]
-        set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc grow {box by} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {$x1 - $by}] [expr {$y1 - $by}] [expr {$x2 + $by}] [expr {$y2 + $by}]]
-}
-
-proc label_on {layer x y text} {
-    box ${x}um ${y}um ${x}um ${y}um
-    label $text c $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 cellname create core
 load core
@@ -354,13 +191,7 @@ foreach {inst terminals} {
 # ring ties, on a ring's left side, clear of the device lines
 foreach {rings net} [list $nrings vdd $prings vss] {
     foreach around $rings {
-        lassign $around rx - - ry
-        set ry [expr {$ry - 1.0}]
-        rect m1 [expr {$rx - 0.13}] [expr {$ry - 0.3}] [expr {$rx + 0.13}] [expr {$ry + 0.3}]
-        square via1 $rx $ry 0.2
-        vwire m2 $rx [expr {$ry - 0.2}] [lindex $tracks($net) 0]
-        via $rx [lindex $tracks($net) 0] 2 3
-        reach $net $rx
+        tie_ring $around $net
     }
 }
 
@@ -369,27 +200,12 @@ set cap_bottom [expr {$channel_top + 4.0}]
 set x 0
 foreach {inst top bottom} {ch g vdd cc gc vss cb bo vss cf ibn_in vss} {
     lassign $size($inst) - w - l
-    # Magic's generator stops a cmim at 30 um, though the deck allows 5625 um2 (MIM.g), so lift its limit
-    box ${x}um ${cap_bottom}um ${x}um ${cap_bottom}um
-    magic::gencell sg13g2::cap_cmim $inst w $w l $l wmax $w lmax $l
-    select cell $inst
-    move to ${x}um ${cap_bottom}um
-    select clear
-    lassign [bbox $inst] x1 - x2
+    lassign [mim $inst $x $cap_bottom $w $l] x1 - x2
     plates $inst $top $bottom [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
     set x [expr {$x2 + 3.0}]
 }
 
 # tracks span their stubs; every port and probed net labelled on its track
-foreach net [array names tracks] {
-    lassign $tracks($net) y xs
-    set xs [lsort -real $xs]
-    hwire m3 $y [expr {[lindex $xs 0] - 0.5}] [expr {[lindex $xs end] + 0.5}]
-    label_on m3 [expr {[lindex $xs 0] - 0.4}] $y $net
-}
-
-select top cell
-file mkdir [file dirname $gds]
-gds write $gds
-puts "wrote $gds"
+draw_tracks
+write_layout $gds
 quit -noprompt
