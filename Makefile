@@ -23,17 +23,19 @@ all: netlist
 
 netlist: $(NETLISTS) layout
 
-# the drawn core, which the configurations simulate extracted
-layout: build/layout/core.gds
+# the drawn core and bias, which the configurations simulate extracted
+layout: build/layout/core.gds build/layout/bias.gds
 
-build/layout/core.gds: layout/core.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout/core.log 2>&1
-	@grep -q '^wrote build/layout/core.gds' build/layout/core.log || { tail -20 build/layout/core.log; echo "magic wrote no core layout"; rm -f $@; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@grep -q '^wrote $@' build/layout/$*.log || { tail -20 build/layout/$*.log; echo "magic wrote no $* layout"; rm -f $@; exit 1; }
+	klayout -zz -rd gds=$@ -r layout/extblock.py || { rm -f $@; exit 1; }
 
-# doc/core_layout.png, committed
-layout-picture: build/layout/core.gds
-	klayout -zz -r doc/core_layout.py
+# doc/core_layout.png and doc/bias_layout.png, committed
+layout-picture: build/layout/core.gds build/layout/bias.gds
+	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd size=900x620 -r doc/layout_picture.py
+	klayout -zz -rd gds=build/layout/bias.gds -rd png=doc/bias_layout.png -rd size=600x900 -r doc/layout_picture.py
 
 # stock OpenROAD flow on the sequencer, into build/flow
 FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds

@@ -175,15 +175,17 @@ proc mim {inst x y w l} {
     return [bbox $inst]
 }
 
-# a tap ring's tie to its net's track, on the ring's left side
+# a tap ring's tie to its net's track, on the ring's left side, near the track
 proc tie_ring {around net} {
     global tracks
-    lassign $around rx - - ry
-    set ry [expr {$ry - 1.0}]
+    lassign $around rx bottom - top
+    set ytrack [lindex $tracks($net) 0]
+    set direction [expr {$ytrack > $top ? 1 : -1}]
+    set ry [expr {$direction > 0 ? $top - 1.0 : $bottom + 1.0}]
     rect m1 [expr {$rx - 0.13}] [expr {$ry - 0.3}] [expr {$rx + 0.13}] [expr {$ry + 0.3}]
     square via1 $rx $ry 0.2
-    vwire m2 $rx [expr {$ry - 0.2}] [lindex $tracks($net) 0]
-    via $rx [lindex $tracks($net) 0] 2 3
+    vwire m2 $rx [expr {$ry - 0.2 * $direction}] $ytrack
+    via $rx $ytrack 2 3
     reach $net $rx
 }
 

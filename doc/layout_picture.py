@@ -1,4 +1,5 @@
-# Picture of the drawn core: klayout -zz -r doc/core_layout.py, after make layout
+# Picture of a drawn block, after make layout:
+# klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd size=900x620 -r doc/layout_picture.py
 import pya
 
 layers = [("31/0", "#c8e6c9", "NWell"), ("1/0", "#66bb6a", "Activ"), ("5/0", "#e53935", "GatPoly"),
@@ -6,8 +7,9 @@ layers = [("31/0", "#c8e6c9", "NWell"), ("1/0", "#66bb6a", "Activ"), ("5/0", "#e
           ("50/0", "#00897b", "Metal4"), ("67/0", "#9e9e9e", "Metal5"), ("36/0", "#fdd835", "MIM"),
           ("126/0", "#6d4c41", "TopMetal1")]
 
+width, height = (int(side) for side in size.split("x"))
 view = pya.LayoutView()
-view.load_layout("build/layout/core.gds", False)
+view.load_layout(gds, False)
 for source, colour, name in layers:
     layer = pya.LayerPropertiesNode()
     layer.source, layer.name = source, name
@@ -19,4 +21,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image_with_options("doc/core_layout.png", 900, 620, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(png, width, height, 0, 0, 0, pya.DBox(), False)

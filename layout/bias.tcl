@@ -1,0 +1,421 @@
+# Drawn bias: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/bias.tcl
+
+source [file join [file dirname [info script]] draw.tcl]
+
+set gds build/layout/bias.gds
+
+# transistors as in the schematic: kind, W and L (um), unit devices drawn, drain, gate, source;
+# a dummy has every terminal on its bulk's supply
+array set fet {
+    mn1  {n 4    2    1 nb        nb        vss}
+    mn2  {n 16   2    4 net3      nb        net4}
+    mnc2 {n 8    1    2 pb        nc        net3}
+    mp1  {p 8    2    2 net1      pb        vdd}
+    mpc1 {p 8    1    2 nb        pc        net1}
+    mp2  {p 8    2    2 net2      pb        vdd}
+    mpc2 {p 8    1    2 pb        pc        net2}
+    mp3  {p 4    2    1 net5      pb        vdd}
+    mpc3 {p 4    1    1 nc        pc        net5}
+    mnd  {n 1    4    1 nc        nc        vss}
+    mn4  {n 2    2    1 pc        nb        vss}
+    mpd  {p 1    6    1 pc        pc        vdd}
+    ms1  {p 0.3  60   1 st        pwr_b     vdd}
+    ms2  {n 1    1    1 st        nb        vss}
+    ms3  {n 1    0.5  1 pb        st        nb}
+    ms5  {n 1    0.5  1 pc        st        nb}
+    ms6  {n 1    0.5  1 pb        st        nc}
+    ms4  {n 1    0.5  1 st        pwr_b     vss}
+    mq1  {n 1    0.5  1 nb        pwr_b     vss}
+    mq2  {n 1    0.5  1 nc        pwr_b     vss}
+    mq3  {p 1    0.5  1 pb        pwr       vdd}
+    mq4  {p 1    0.5  1 pc        pwr       vdd}
+    mq5  {p 1    0.5  1 vbp_track pwr       vdd}
+    mq6  {n 1    0.5  1 nd        pwr_b     vss}
+    mq7  {p 1    0.5  1 pd        pwr       vdd}
+    mfp1 {p 48   2    6 net6      pb        vdd}
+    mfc1 {p 48   1    6 nd        pc        net6}
+    mfn  {n 24   2    3 nd        nd        vss}
+    mfn2 {n 24   2    3 net8      nb        vss}
+    mfc2 {n 24   1    3 pd        nc        net8}
+    mfp  {p 48   2    6 pd        pd        vdd}
+    bp   {p 1    0.45 1 pd        byp_b     pbf}
+    bpd  {p 0.5  0.45 1 pbf       byp       pbf}
+    bn   {n 1    0.45 1 nd        byp       nbf}
+    bnd  {n 0.5  0.45 1 nbf       byp_b     nbf}
+    kp1  {p 40   2    5 nd        net7      vdd}
+    kp2  {p 1    0.45 1 net7      boost_b   pb}
+    kp3  {p 0.5  4    1 net7      boost     vdd}
+    kn1  {n 20   2    2 pd        net9      vss}
+    kt1  {n 20   2    2 vbp_track net9      vss}
+    kn2  {n 1    0.45 1 net9      boost     nb}
+    kn3  {n 0.5  4    1 net9      boost_b   vss}
+    mtu  {p 1    0.45 1 t         pwr       vdd}
+    mal  {n 1    1    1 net17     t         vss}
+    mah  {p 6    1    1 net17     t         vdd}
+    mbl  {n 3    0.5  1 net19     t         vss}
+    mbh  {p 0.5  4    1 net19     t         vdd}
+    man1 {n 1    0.45 1 boost     pwr_b     vss}
+    man2 {n 1    0.45 1 boost     net17     vss}
+    map1 {p 2    0.45 1 net18     pwr_b     vdd}
+    map2 {p 2    0.45 1 boost     net17     net18}
+    mai  {n 1    0.45 1 boost_b   boost     vss}
+    maj  {p 2    0.45 1 boost_b   boost     vdd}
+    mbn1 {n 1    0.45 1 byp       pwr_b     vss}
+    mbn2 {n 1    0.45 1 byp       net19     vss}
+    mbp1 {p 2    0.45 1 net20     pwr_b     vdd}
+    mbp2 {p 2    0.45 1 byp       net19     net20}
+    mbi  {n 1    0.45 1 byp_b     byp       vss}
+    mbj  {p 2    0.45 1 byp_b     byp       vdd}
+    mo1  {p 8    2    2 net10     pbf       vdd}
+    moc1 {p 8    1    2 ibn_in    pc        net10}
+    mo2  {p 8    2    2 net11     pbf       vdd}
+    moc2 {p 8    1    2 ibn_amp   pc        net11}
+    mo3  {p 1.6  2    1 net12     pb        vdd}
+    moc3 {p 1.6  1    1 ibn_mem   pc        net12}
+    mo4  {n 1.6  2    1 net13     nb        vss}
+    moc4 {n 1.6  1    1 ibp_in    nc        net13}
+    mo5  {n 8    2    2 net16     nbf       vss}
+    moc5 {n 8    1    2 vbp_track nc        net16}
+    mo6  {n 4    2    1 net15     nbf       vss}
+    moc6 {n 4    1    1 vref      nc        net15}
+    mr1  {p 4    2.5  1 dr        vbp_track vdd}
+    mrc  {p 10   1    2 vbp_track gr        dr}
+    mra  {p 10   1    2 gr        dr        vdd}
+    mrl  {n 0.8  2    1 gr        nbf       vss}
+    mrs  {p 4    0.45 1 net14     pwr_b     vdd}
+    mr2  {p 1.33 2.5  1 vg        vg        net14}
+    mpk  {n 1    0.45 1 vref      pwr_b     vss}
+    dn   {n 8    2    2 vss       vss       vss}
+    dp   {p 8    2    2 vdd       vdd       vdd}
+    dpc  {p 8    1    2 vdd       vdd       vdd}
+}
+
+# rppd resistors: W and L (um) as in the schematic, segments in series, ends, body
+array set resistor {
+    r1  {1   76   4  net4  vss  vss}
+    rfn {0.5 960  16 nd    nbf  vss}
+    rfp {0.5 960  16 pd    pbf  vdd}
+    rt  {0.5 1000 16 pwr_b t    vdd}
+    r2  {0.5 115  4  vg    vref vdd}
+}
+
+# MIM capacitors: side (um), top plate, bottom plate
+array set capacitor {
+    cfp {58.5 pbf  vdd}
+    cfn {58.5 nbf  vss}
+    ct  {45   t    vss}
+    cv  {32   vref vdd}
+    cr  {10   gr   vss}
+}
+
+# device rows from the bottom, PMOS island then NMOS; the k-th use of a name draws its k-th unit
+set rows {
+    {{} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 mnd ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
+    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd ms1 mq3 mq4 mq5 mq7} {}}
+    {{mfp1 mfp1 mfp1 mfp1 mfp1 mfp1 mfc1 mfc1 mfc1 mfc1 mfc1 mfc1 mfp mfp mfp mfp mfp mfp kp1 kp1 kp1 kp1 kp1} {}}
+    {{} {mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 kn1 kn1 kt1 kt1 mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
+    {{bp bpd kp2 kp3 mtu mah mbh map1 map2 maj mbp1 mbp2 mbj} {bn bnd kn2 kn3 mal mbl man1 man2 mai mbn1 mbn2 mbi}}
+    {{mo1 mo2 mo2 mo1 moc1 moc2 moc2 moc1 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {}}
+}
+
+# resistors and capacitors in rows above the devices, their terminals led down
+set passives {
+    {cfp rfp rt ct}
+    {cfn rfn r1 r2 cv cr}
+}
+
+set ports {vdd vss pwr pwr_b ibn_in ibp_in ibn_mem ibn_amp vref vbp_track}
+
+set gap 1.0
+set left 0.0
+
+proc unit {name} {
+    global fet
+    lassign $fet($name) kind w l units
+    return [list $kind [expr {double($w) / $units}] $l]
+}
+
+# gate contact above the channel where the gate is long and wide enough for three lines,
+# else below it, as for the switches
+proc gate_up {name} {
+    lassign [unit $name] - w l
+    return [expr {$l >= 1 && $w >= 2}]
+}
+
+proc terminals {name} {
+    global fet
+    lassign $fet($name) - - - - drain gate source
+    return [list D $drain G $gate S $source]
+}
+
+proc channel {name y nets} {
+    global pitch
+    foreach net $nets {
+        track $net@$name $y
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch}]
+}
+
+proc add_unique {listname args} {
+    upvar 1 $listname items
+    foreach item $args {
+        if {$item ni $items} {
+            lappend items $item
+        }
+    }
+}
+
+# one device row with its p-tap ring, an n-tap ring round the PMOS, a channel above for
+# drains, sources and long gates and one below for short gates; returns the next free y
+proc device_row {index y pmos nmos} {
+    global gap left used
+    set above {vss}
+    set below {}
+    if {[llength $pmos]} {
+        add_unique above vdd
+    }
+    foreach name [concat $pmos $nmos] {
+        foreach {label net} [terminals $name] {
+            if {$label eq "G" && ![gate_up $name]} {
+                add_unique below $net
+            } else {
+                add_unique above $net
+            }
+        }
+    }
+
+    if {[llength $below]} {
+        set y [expr {[channel $index.below $y $below] + 1.6}]
+    }
+    set ydevice [expr {$y + 2.7}]
+
+    set x [expr {$left + 2.7}]
+    set insts {}
+    foreach side {p n} names [list $pmos $nmos] {
+        foreach name $names {
+            set k [incr used($name)]
+            lassign [unit $name] kind w l
+            set inst ${name}_$k
+            if {[gate_up $name]} {
+                set contacts {topc 1 botc 0}
+            } else {
+                set contacts {topc 0 botc 1}
+            }
+            set x [expr {[device $inst sg13_hv_${kind}mos $x $ydevice w $w l $l nf 1 {*}$contacts] + $gap}]
+            if {![gate_up $name]} {
+                widen $inst
+            }
+            lappend insts $inst
+            if {$side eq "p"} {
+                lappend island $inst
+            }
+        }
+        if {$side eq "p" && [llength $names]} {
+            set x [expr {$x + 4.0}]
+        }
+    }
+
+    set pring [grow [extent $insts] 2.7]
+    ring hvpsd hvpsc {*}$pring
+    set top [channel $index.above [expr {[lindex $pring 3] + 1.6}] $above]
+    tie_ring $pring vss@$index.above
+    if {[info exists island]} {
+        set around [extent $island]
+        rect nwell {*}[grow $around 1.5]
+        set nring [grow $around 0.5]
+        ring hvnsd hvnsc {*}$nring
+        tie_ring $nring vdd@$index.above
+    }
+
+    foreach inst $insts {
+        set name [regsub {_\d+$} $inst {}]
+        foreach {label net} [terminals $name] {
+            set key $net@$index.[expr {$label eq "G" && ![gate_up $name] ? "below" : "above"}]
+            stub $inst $label $key
+        }
+    }
+    return [expr {$top + 1.6}]
+}
+
+# series segments shortened for the extra contacts: each joint adds two heads of 35 ohm um
+# (rzspec over W) to a run of rsh 260 ohm per square, so a segment loses their worth in length,
+# at most 0.8% of it, which keeps the summed length within LVS's 1%
+proc segment_length {name} {
+    global resistor
+    lassign $resistor($name) w l n
+    set head [expr {35.0 * ($w + 0.006) / (260.0 * $w)}]
+    set length [expr {double($l) / $n}]
+    set cut [expr {min(2 * $head * ($n - 1) / $n, 0.008 * $length)}]
+    return [expr {round(($length - $cut) * 100) / 100.0}]
+}
+
+proc passive_nets {name} {
+    global resistor capacitor
+    if {[info exists resistor($name)]} {
+        lassign $resistor($name) - - - first second body
+        return [list $first $second $body]
+    }
+    lassign $capacitor($name) - top bottom
+    return [list $top $bottom]
+}
+
+# rppd segments side by side between a dummy at each end, joined top and bottom in turn
+# so that both ends come out at the bottom, inside a tap ring on the body's supply
+proc resistor_at {name x y channel} {
+    global resistor
+    lassign $resistor($name) w - n first second body
+    set segments [expr {$n + 2}]
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rppd $name w $w l [segment_length $name] nx $segments bar 0 guard 0
+    select cell $name
+    move to [expr {$x + 2.7}]um [expr {$y + 2.7}]um
+    select clear
+    set body_box [bbox $name]
+    set around [grow $body_box 1.5]
+    if {$body eq "vdd"} {
+        rect nwell {*}[grow $body_box 2.5]
+        ring hvnsd hvnsc {*}$around
+        set outer [grow $body_box 2.5]
+    } else {
+        ring hvpsd hvpsc {*}$around
+        set outer [grow $body_box 1.7]
+    }
+    tie_ring $around $body@$channel
+
+    # the generator's Metal2 on a 0.5 um head is under the minimum area (M2.d)
+    for {set k 0} {$k < $segments} {incr k} {
+        foreach {head side} {R1 1 R2 -1} {
+            lassign [pin $name ${head}_$k] xh yh
+            set middle [expr {$yh + 0.01 * $side}]
+            rect m2 [expr {$xh - 0.18}] [expr {$middle - 0.235}] [expr {$xh + 0.18}] [expr {$middle + 0.235}]
+        }
+    }
+
+    # dummies: both heads on the ring
+    foreach k [list 0 [expr {$segments - 1}]] {
+        lassign [pin $name R1_$k] xd ytop
+        lassign [pin $name R2_$k] - ybottom
+        vwire m1 $xd $ytop [lindex $around 3]
+        vwire m1 $xd $ybottom [lindex $around 1]
+    }
+
+    for {set k 1} {$k < $n} {incr k} {
+        set head [expr {$k % 2 ? "R1" : "R2"}]
+        lassign [pin $name ${head}_$k] x1 yhead
+        lassign [pin $name ${head}_[expr {$k + 1}]] x2
+        rect m1 $x1 [expr {$yhead - 0.145}] $x2 [expr {$yhead + 0.1}]
+    }
+    stub $name R2_1 $first@$channel
+    stub $name R2_$n $second@$channel
+    return [lindex $outer 2]
+}
+
+proc capacitor_at {name x y channel} {
+    global capacitor
+    lassign $capacitor($name) side top bottom
+    lassign [mim $name $x [expr {$y + 3.0}] $side $side] x1 - x2
+    plates $name $top@$channel $bottom@$channel [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
+    lappend ::plate_columns [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
+    return $x2
+}
+
+proc passive_row {index y names} {
+    global resistor left
+    set nets {}
+    foreach name $names {
+        add_unique nets {*}[passive_nets $name]
+    }
+    set y [expr {[channel $index.passive $y $nets] + 1.6}]
+    set x $left
+    set top $y
+    foreach name $names {
+        if {[info exists resistor($name)]} {
+            set x [resistor_at $name $x $y $index.passive]
+        } else {
+            set x [capacitor_at $name $x $y $index.passive]
+        }
+        set x [expr {$x + 3.0}]
+        set top [expr {max($top, [lindex [bbox $name] 3])}]
+    }
+    return [expr {$top + 3.0}]
+}
+
+cellname create bias
+load bias
+box 0 0 0 0
+
+# device rows
+set y 0.0
+set index 0
+foreach row $rows {
+    set y [device_row [incr index] $y {*}$row]
+}
+foreach name [array names fet] {
+    set units [lindex $fet($name) 3]
+    set drawn [expr {[info exists used($name)] ? $used($name) : 0}]
+    if {$drawn != $units} {
+        error "$name has $units units in the table and $drawn in the rows"
+    }
+}
+
+# resistors and capacitors
+set plate_columns {}
+foreach names $passives {
+    set y [passive_row [incr index] $y $names]
+}
+
+# Metal4 spines join a net's tracks in different channels and take every port down to the
+# bottom edge; each net takes the free column nearest the middle of its stubs, clear of
+# the capacitor plates' own Metal4 lines
+select top cell
+lassign [box values] - bottom_edge
+set bottom_edge [expr {$bottom_edge - 1.0}]
+array set keys {}
+foreach key [array names tracks] {
+    lappend keys([lindex [split $key @] 0]) $key
+}
+set taken {}
+foreach column $plate_columns {
+    lappend taken [expr {round($column / $pitch)}] [expr {round($column / $pitch) + 1}] [expr {round($column / $pitch) - 1}]
+}
+foreach net [lsort [array names keys]] {
+    if {[llength $keys($net)] < 2 && $net ni $ports} {
+        continue
+    }
+    set xs {}
+    set ys {}
+    foreach key $keys($net) {
+        lassign $tracks($key) ytrack reached
+        lappend xs {*}$reached
+        lappend ys $ytrack
+    }
+    set middle [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
+    for {set offset 0} {1} {incr offset} {
+        if {$middle + $offset ni $taken && $middle + $offset > 0} {
+            set column [expr {$middle + $offset}]
+            break
+        }
+        if {$middle - $offset ni $taken && $middle - $offset > 0} {
+            set column [expr {$middle - $offset}]
+            break
+        }
+    }
+    lappend taken $column
+    set x [expr {$column * $pitch}]
+    foreach key $keys($net) {
+        via $x [lindex $tracks($key) 0] 3 4
+        reach $key $x
+    }
+    set ys [lsort -real $ys]
+    set low [lindex $ys 0]
+    if {$net in $ports} {
+        set low $bottom_edge
+        label_on m4 $x [expr {$bottom_edge + 0.1}] $net
+    }
+    vwire m4 $x $low [lindex $ys end]
+}
+
+draw_tracks {}
+write_layout $gds
+quit -noprompt
