@@ -1,4 +1,8 @@
 startup: bias from the enable edge, then on a 100 us supply ramp, then a slow supply sweep from 3.6 to 2.85 V
+* the bias's own configuration lists the bias alone, so the phase driver's blocks come in here
+.include build/netlist/lshift.spice
+.include build/netlist/nonoverlap.spice
+.include build/netlist/tg.spice
 .include spice/phases.spice
 .include benches/drive.spice
 

@@ -93,9 +93,9 @@ array set fet {
 # rppd resistors: W and L (um) as in the schematic, segments in series, ends, body
 array set resistor {
     r1  {1   76   4  net4  vss  vss}
-    rfn {0.5 960  16 nd    nbf  vss}
-    rfp {0.5 960  16 pd    pbf  vdd}
-    rt  {0.5 1000 16 pwr_b t    vdd}
+    rfn {0.5 960  28 nd    nbf  vss}
+    rfp {0.5 960  28 pd    pbf  vdd}
+    rt  {0.5 1000 28 pwr_b t    vdd}
     r2  {0.5 115  4  vg    vref vdd}
 }
 
@@ -110,18 +110,20 @@ array set capacitor {
 
 # device rows from the bottom, PMOS island then NMOS; the k-th use of a name draws its k-th unit
 set rows {
-    {{} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 mnd ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
-    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd ms1 mq3 mq4 mq5 mq7} {}}
+    {{mo1 mo2 mo2 mo1 moc1 moc2 moc2 moc1 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
+    {{ms1 mq3 mq4 mq5 mq7} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 mnd ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
+    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd} {mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 kn1 kn1 kt1 kt1}}
     {{mfp1 mfp1 mfp1 mfp1 mfp1 mfp1 mfc1 mfc1 mfc1 mfc1 mfc1 mfc1 mfp mfp mfp mfp mfp mfp kp1 kp1 kp1 kp1 kp1} {}}
-    {{} {mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 kn1 kn1 kt1 kt1 mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
     {{bp bpd kp2 kp3 mtu mah mbh map1 map2 maj mbp1 mbp2 mbj} {bn bnd kn2 kn3 mal mbl man1 man2 mai mbn1 mbn2 mbi}}
-    {{mo1 mo2 mo2 mo1 moc1 moc2 moc2 moc1 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {}}
 }
 
-# resistors and capacitors in rows above the devices, their terminals led down
-set passives {
-    {cfp rfp rt ct}
-    {cfn rfn r1 r2 cv cr}
+# resistors in a row above the devices, their ends led down to a channel
+set resistors {rfp rt rfn r1 r2}
+
+# capacitors in rows from the top edge down, over the resistors and devices
+set capacitor_rows {
+    {cfp cfn}
+    {ct cv cr}
 }
 
 set ports {vdd vss pwr pwr_b ibn_in ibp_in ibn_mem ibn_amp vref vbp_track}
@@ -142,21 +144,6 @@ proc gate_up {name} {
     return [expr {$l >= 1 && $w >= 2}]
 }
 
-proc terminals {name} {
-    global fet
-    lassign $fet($name) - - - - drain gate source
-    return [list D $drain G $gate S $source]
-}
-
-proc channel {name y nets} {
-    global pitch
-    foreach net $nets {
-        track $net@$name $y
-        set y [expr {$y + $pitch}]
-    }
-    return [expr {$y - $pitch}]
-}
-
 proc add_unique {listname args} {
     upvar 1 $listname items
     foreach item $args {
@@ -166,32 +153,35 @@ proc add_unique {listname args} {
     }
 }
 
-# one device row with its p-tap ring, an n-tap ring round the PMOS, a channel above for
-# drains, sources and long gates and one below for short gates; returns the next free y
-proc device_row {index y pmos nmos} {
-    global gap left used
-    set above {vss}
-    set below {}
-    if {[llength $pmos]} {
-        add_unique above vdd
-    }
-    foreach name [concat $pmos $nmos] {
-        foreach {label net} [terminals $name] {
-            if {$label eq "G" && ![gate_up $name]} {
-                add_unique below $net
-            } else {
-                add_unique above $net
-            }
-        }
-    }
+proc moveto {inst x y} {
+    select cell $inst
+    move to ${x}um ${y}um
+    select clear
+}
 
-    if {[llength $below]} {
-        set y [expr {[channel $index.below $y $below] + 1.6}]
-    }
-    set ydevice [expr {$y + 2.7}]
+proc lift {inst dy} {
+    lassign [bbox $inst] x1 y1
+    moveto $inst $x1 [expr {$y1 + $dy}]
+}
 
+# each terminal of a placed unit with the channel it is led to
+proc unit_terminals {index inst} {
+    global fet
+    set name [regsub {_\d+$} $inst {}]
+    lassign $fet($name) - - - - drain gate source
+    set channel $index.above
+    set gate_channel [expr {[gate_up $name] ? "$index.above" : "$index.below"}]
+    return [list D $drain@$channel G $gate@$gate_channel S $source@$channel]
+}
+
+# A row is placed apart at 1000 um per index and lowered once its channels are packed. The
+# p-tap ring runs 2.7 um round its units and the n-tap ring 0.5 um round its PMOS.
+proc place_row {index pmos nmos} {
+    global gap left used row
     set x [expr {$left + 2.7}]
+    set y [expr {1000.0 * $index}]
     set insts {}
+    set island {}
     foreach side {p n} names [list $pmos $nmos] {
         foreach name $names {
             set k [incr used($name)]
@@ -202,10 +192,7 @@ proc device_row {index y pmos nmos} {
             } else {
                 set contacts {topc 0 botc 1}
             }
-            set x [expr {[device $inst sg13_hv_${kind}mos $x $ydevice w $w l $l nf 1 {*}$contacts] + $gap}]
-            if {![gate_up $name]} {
-                widen $inst
-            }
+            set x [expr {[device $inst sg13_hv_${kind}mos $x $y w $w l $l nf 1 {*}$contacts] + $gap}]
             lappend insts $inst
             if {$side eq "p"} {
                 lappend island $inst
@@ -215,27 +202,55 @@ proc device_row {index y pmos nmos} {
             set x [expr {$x + 4.0}]
         }
     }
+    set row($index) [list $insts $island]
 
+    set ends {}
+    foreach inst $insts {
+        foreach {label key} [unit_terminals $index $inst] {
+            lappend ends $key [lindex [pin $inst $label] 0]
+        }
+    }
+    lappend ends vss@$index.above [expr {[lindex [extent $insts] 0] - 2.7}]
+    if {[llength $island]} {
+        lappend ends vdd@$index.above [expr {[lindex [extent $island] 0] - 0.5}]
+    }
+    return $ends
+}
+
+# the row lowered to its height; returns the top of its ring
+proc lower_row {index ydevice} {
+    global row
+    lassign $row($index) insts
+    foreach inst $insts {
+        lift $inst [expr {$ydevice - 1000.0 * $index}]
+    }
+    return [expr {[lindex [extent $insts] 3] + 2.7}]
+}
+
+# rings, wells and every terminal led to its track
+proc draw_row {index} {
+    global row
+    lassign $row($index) insts island
+    foreach inst $insts {
+        if {![gate_up [regsub {_\d+$} $inst {}]]} {
+            widen $inst
+        }
+    }
     set pring [grow [extent $insts] 2.7]
     ring hvpsd hvpsc {*}$pring
-    set top [channel $index.above [expr {[lindex $pring 3] + 1.6}] $above]
     tie_ring $pring vss@$index.above
-    if {[info exists island]} {
+    if {[llength $island]} {
         set around [extent $island]
         rect nwell {*}[grow $around 1.5]
         set nring [grow $around 0.5]
         ring hvnsd hvnsc {*}$nring
         tie_ring $nring vdd@$index.above
     }
-
     foreach inst $insts {
-        set name [regsub {_\d+$} $inst {}]
-        foreach {label net} [terminals $name] {
-            set key $net@$index.[expr {$label eq "G" && ![gate_up $name] ? "below" : "above"}]
+        foreach {label key} [unit_terminals $index $inst] {
             stub $inst $label $key
         }
     }
-    return [expr {$top + 1.6}]
 }
 
 # series segments shortened for the extra contacts: each joint adds two heads of 35 ohm um
@@ -250,36 +265,33 @@ proc segment_length {name} {
     return [expr {round(($length - $cut) * 100) / 100.0}]
 }
 
-proc passive_nets {name} {
-    global resistor capacitor
-    if {[info exists resistor($name)]} {
-        lassign $resistor($name) - - - first second body
-        return [list $first $second $body]
-    }
-    lassign $capacitor($name) - top bottom
-    return [list $top $bottom]
-}
-
 # rppd segments side by side between a dummy at each end, joined top and bottom in turn
 # so that both ends come out at the bottom, inside a tap ring on the body's supply
-proc resistor_at {name x y channel} {
+proc place_resistor {name x y channel} {
+    global resistor
+    lassign $resistor($name) w - n first second body
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sg13g2::rppd $name w $w l [segment_length $name] nx [expr {$n + 2}] bar 0 guard 0
+    moveto $name [expr {$x + 2.7}] $y
+    set body_box [bbox $name]
+    set outer [grow $body_box [expr {$body eq "vdd" ? 2.5 : 1.7}]]
+    set ends [list $first@$channel [lindex [pin $name R2_1] 0] $second@$channel [lindex [pin $name R2_$n] 0]]
+    lappend ends $body@$channel [expr {[lindex $body_box 0] - 1.5}]
+    return [list [lindex $outer 2] $ends]
+}
+
+proc draw_resistor {name y channel} {
     global resistor
     lassign $resistor($name) w - n first second body
     set segments [expr {$n + 2}]
-    box ${x}um ${y}um ${x}um ${y}um
-    magic::gencell sg13g2::rppd $name w $w l [segment_length $name] nx $segments bar 0 guard 0
-    select cell $name
-    move to [expr {$x + 2.7}]um [expr {$y + 2.7}]um
-    select clear
+    lift $name [expr {$y + 2.7 - [lindex [bbox $name] 1]}]
     set body_box [bbox $name]
     set around [grow $body_box 1.5]
     if {$body eq "vdd"} {
         rect nwell {*}[grow $body_box 2.5]
         ring hvnsd hvnsc {*}$around
-        set outer [grow $body_box 2.5]
     } else {
         ring hvpsd hvpsc {*}$around
-        set outer [grow $body_box 1.7]
     }
     tie_ring $around $body@$channel
 
@@ -308,48 +320,79 @@ proc resistor_at {name x y channel} {
     }
     stub $name R2_1 $first@$channel
     stub $name R2_$n $second@$channel
-    return [lindex $outer 2]
 }
 
-proc capacitor_at {name x y channel} {
-    global capacitor
-    lassign $capacitor($name) side top bottom
-    lassign [mim $name $x [expr {$y + 3.0}] $side $side] x1 - x2
-    plates $name $top@$channel $bottom@$channel [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
-    lappend ::plate_columns [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
-    return $x2
-}
-
-proc passive_row {index y names} {
-    global resistor left
-    set nets {}
-    foreach name $names {
-        add_unique nets {*}[passive_nets $name]
+# Metal4 spines, one column each: a spine joins every track of its net, takes a port down
+# to the bottom edge and reaches up to a capacitor plate
+set columns {}
+proc column {x} {
+    global columns pitch
+    set column [expr {int(ceil($x / $pitch - 1e-9))}]
+    while {$column in $columns} {
+        incr column
     }
-    set y [expr {[channel $index.passive $y $nets] + 1.6}]
-    set x $left
-    set top $y
-    foreach name $names {
-        if {[info exists resistor($name)]} {
-            set x [resistor_at $name $x $y $index.passive]
-        } else {
-            set x [capacitor_at $name $x $y $index.passive]
+    lappend columns $column
+    return [expr {$column * $pitch}]
+}
+
+# a plate taken down to its spine at x: the top plate through TopVia1 onto a Metal5 island
+# below the bottom plate's edge, the bottom plate straight onto Metal4
+proc plate {x y kind} {
+    if {$kind eq "top"} {
+        rect m6 [expr {$x - 0.82}] [expr {$y - 2.6}] [expr {$x + 0.82}] [expr {$y + 3.0}]
+        via $x [expr {$y - 1.8}] 4 6
+        return [expr {$y - 1.8}]
+    }
+    rect m5 [expr {$x - 0.5}] [expr {$y - 1.5}] [expr {$x + 0.5}] [expr {$y + 0.3}]
+    via $x [expr {$y - 1.0}] 4 5
+    return [expr {$y - 1.0}]
+}
+
+# Tracks of one channel share a line where their spans are 1.6 um apart (left edge first,
+# as all their stubs come from one side); returns the number of lines
+proc pack {channel} {
+    global span line
+    set keys [lsort -command {apply {{a b} {
+        global span
+        expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
+    }}} [array names span *@$channel]]
+    set ends {}
+    foreach key $keys {
+        lassign $span($key) x1 x2
+        set line($key) -1
+        for {set k 0} {$k < [llength $ends]} {incr k} {
+            if {$x1 >= [lindex $ends $k] + 1.6} {
+                set line($key) $k
+                lset ends $k $x2
+                break
+            }
         }
-        set x [expr {$x + 3.0}]
-        set top [expr {max($top, [lindex [bbox $name] 3])}]
+        if {$line($key) < 0} {
+            set line($key) [llength $ends]
+            lappend ends $x2
+        }
     }
-    return [expr {$top + 3.0}]
+    return [llength $ends]
+}
+
+proc lay_tracks {channel y} {
+    global line pitch
+    foreach key [array names line *@$channel] {
+        track $key [expr {$y + $line($key) * $pitch}]
+    }
 }
 
 cellname create bias
 load bias
 box 0 0 0 0
 
-# device rows
-set y 0.0
+# placement across; every end a track will reach, by channel
+array set ends {}
 set index 0
-foreach row $rows {
-    set y [device_row [incr index] $y {*}$row]
+foreach pair $rows {
+    foreach {key x} [place_row [incr index] {*}$pair] {
+        lappend ends($key) $x
+    }
 }
 foreach name [array names fet] {
     set units [lindex $fet($name) 3]
@@ -358,60 +401,125 @@ foreach name [array names fet] {
         error "$name has $units units in the table and $drawn in the rows"
     }
 }
-
-# resistors and capacitors
-set plate_columns {}
-foreach names $passives {
-    set y [passive_row [incr index] $y $names]
+set resistor_index [incr index]
+set x $left
+foreach name $resistors {
+    lassign [place_resistor $name $x [expr {1000.0 * $resistor_index}] $resistor_index.resistors] x found
+    set x [expr {$x + 3.0}]
+    foreach {key xend} $found {
+        lappend ends($key) $xend
+    }
 }
 
-# Metal4 spines join a net's tracks in different channels and take every port down to the
-# bottom edge; each net takes the free column nearest the middle of its stubs, clear of
-# the capacitor plates' own Metal4 lines
-select top cell
-lassign [box values] - bottom_edge
-set bottom_edge [expr {$bottom_edge - 1.0}]
+# capacitors placed across now, lifted to the top edge later; their plates take the first columns
+set plates {}
+set yapart [expr {1000.0 * ($resistor_index + 1)}]
+foreach names $capacitor_rows {
+    set x $left
+    foreach name $names {
+        lassign $capacitor($name) side top bottom
+        lassign [mim $name $x $yapart $side $side] x1 - x2
+        set xtop [column [expr {$x1 + 3.0}]]
+        lappend plates [list $name $top $xtop top] [list $name $bottom [column [expr {$xtop + 2.2}]] bottom]
+        set x [expr {$x2 + 3.0}]
+    }
+    set yapart [expr {$yapart + 1000.0}]
+}
+
+# spines: the plates' own, then one for every other net in two channels or on a port
 array set keys {}
-foreach key [array names tracks] {
+foreach key [array names ends] {
     lappend keys([lindex [split $key @] 0]) $key
 }
-set taken {}
-foreach column $plate_columns {
-    lappend taken [expr {round($column / $pitch)}] [expr {round($column / $pitch) + 1}] [expr {round($column / $pitch) - 1}]
+set spines {}
+foreach plate $plates {
+    lassign $plate - net x
+    lappend spines [list $net $x]
 }
 foreach net [lsort [array names keys]] {
-    if {[llength $keys($net)] < 2 && $net ni $ports} {
+    if {[lsearch -index 0 $spines $net] >= 0 || ([llength $keys($net)] < 2 && $net ni $ports)} {
         continue
     }
     set xs {}
+    foreach key $keys($net) {
+        lappend xs {*}$ends($key)
+    }
+    lappend spines [list $net [column [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]]
+}
+foreach spine $spines {
+    lassign $spine net x
+    foreach key $keys($net) {
+        lappend ends($key) $x
+    }
+}
+foreach key [array names ends] {
+    set xs [lsort -real $ends($key)]
+    set span($key) [list [lindex $xs 0] [lindex $xs end]]
+}
+
+# heights, bottom up: below channel, ring, row, ring, above channel
+set y 0.0
+for {set index 1} {$index < $resistor_index} {incr index} {
+    set lines [pack $index.below]
+    if {$lines} {
+        lay_tracks $index.below $y
+        set y [expr {$y + ($lines - 1) * $pitch + 1.6}]
+    }
+    set ring_top [lower_row $index [expr {$y + 2.7}]]
+    set lines [pack $index.above]
+    lay_tracks $index.above [expr {$ring_top + 1.6}]
+    draw_row $index
+    set y [expr {$ring_top + 1.6 + ($lines - 1) * $pitch + 1.6}]
+}
+set lines [pack $resistor_index.resistors]
+lay_tracks $resistor_index.resistors $y
+set y [expr {$y + ($lines - 1) * $pitch + 1.6}]
+set top_edge $y
+foreach name $resistors {
+    draw_resistor $name $y $resistor_index.resistors
+    set top_edge [expr {max($top_edge, [lindex [bbox $name] 3])}]
+}
+
+# capacitors hung from the top edge, row under row
+set ytop $top_edge
+foreach names $capacitor_rows {
+    set ynext $ytop
+    foreach name $names {
+        lassign [bbox $name] x1 y1 x2 y2
+        moveto $name $x1 [expr {$ytop - ($y2 - $y1)}]
+        set ynext [expr {min($ynext, $ytop - ($y2 - $y1) - 4.0)}]
+    }
+    set ytop $ynext
+}
+set reach_up {}
+foreach plate $plates {
+    lassign $plate name net x kind
+    lappend reach_up [plate $x [lindex [bbox $name] 1] $kind]
+}
+
+select top cell
+lassign [box values] - bottom_edge
+set bottom_edge [expr {$bottom_edge - 1.0}]
+set labelled {}
+foreach spine $spines {
+    lassign $spine net x
     set ys {}
-    foreach key $keys($net) {
-        lassign $tracks($key) ytrack reached
-        lappend xs {*}$reached
-        lappend ys $ytrack
+    set k [lsearch -index 2 -real $plates $x]
+    if {$k >= 0} {
+        lappend ys [lindex $reach_up $k]
     }
-    set middle [expr {round(([tcl::mathop::+ {*}$xs] / [llength $xs]) / $pitch)}]
-    for {set offset 0} {1} {incr offset} {
-        if {$middle + $offset ni $taken && $middle + $offset > 0} {
-            set column [expr {$middle + $offset}]
-            break
-        }
-        if {$middle - $offset ni $taken && $middle - $offset > 0} {
-            set column [expr {$middle - $offset}]
-            break
-        }
-    }
-    lappend taken $column
-    set x [expr {$column * $pitch}]
     foreach key $keys($net) {
-        via $x [lindex $tracks($key) 0] 3 4
+        set ytrack [lindex $tracks($key) 0]
+        via $x $ytrack 3 4
         reach $key $x
+        lappend ys $ytrack
     }
     set ys [lsort -real $ys]
     set low [lindex $ys 0]
-    if {$net in $ports} {
+    if {$net in $ports && $net ni $labelled} {
         set low $bottom_edge
         label_on m4 $x [expr {$bottom_edge + 0.1}] $net
+        lappend labelled $net
     }
     vwire m4 $x $low [lindex $ys end]
 }
