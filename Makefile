@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := bias rgc_in mem mem_amp tg_sample tg opamp lshift nonoverlap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
 
-.PHONY: all netlist layout layout-picture flow flow-picture synth check test signoff extracted sim plots clean
+.PHONY: all netlist layout layout-picture antenna flow flow-picture synth check test signoff extracted sim plots clean
 
 # main job: build, one frame at typical, the frame plot
 all: netlist
@@ -36,6 +36,22 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 layout-picture: build/layout/core.gds build/layout/bias.gds
 	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd size=900x620 -r doc/layout_picture.py
 	klayout -zz -rd gds=build/layout/bias.gds -rd png=doc/bias_layout.png -rd size=600x900 -r doc/layout_picture.py
+
+# the kit's antenna rules, which signoff leaves out, on both drawn blocks into build/antenna;
+# the deck's own exit status is not used, as the report and the log decide
+PYTHON_EXE ?= python3
+ANTENNA_DECK := $(KIT)/libs.tech/klayout/tech/drc/run_drc.py
+ANTENNA_CELLS := core bias
+antenna: $(ANTENNA_CELLS:%=build/layout/%.gds)
+	@status=0; \
+	for cell in $(ANTENNA_CELLS); do \
+		rm -rf build/antenna/$$cell; mkdir -p build/antenna/$$cell; \
+		$(PYTHON_EXE) $(ANTENNA_DECK) --path=build/layout/$$cell.gds --topcell=$$cell --antenna_only --mp=1 \
+			--run_dir=build/antenna/$$cell > build/antenna/$$cell/deck.log 2>&1; \
+		tclsh scripts/antenna.tcl --cell $$cell --report build/antenna/$$cell/$${cell}_$${cell}_antenna.lyrdb \
+			--log build/antenna/$$cell/deck.log || status=1; \
+	done; \
+	exit $$status
 
 # stock OpenROAD flow on the sequencer, into build/flow
 FLOW_GDS := build/flow/results/ihp-sg13g2/sequencer/base/6_final.gds
