@@ -35,7 +35,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 # doc/core_layout.png and doc/bias_layout.png, committed
 layout-picture: build/layout/core.gds build/layout/bias.gds
 	klayout -zz -rd gds=build/layout/core.gds -rd png=doc/core_layout.png -rd size=900x620 -r doc/layout_picture.py
-	klayout -zz -rd gds=build/layout/bias.gds -rd png=doc/bias_layout.png -rd size=600x900 -r doc/layout_picture.py
+	klayout -zz -rd gds=build/layout/bias.gds -rd png=doc/bias_layout.png -rd size=560x720 -r doc/layout_picture.py
 
 # the kit's antenna rules, which signoff leaves out, on both drawn blocks into build/antenna;
 # the deck's own exit status is not used, as the report and the log decide

@@ -381,3 +381,31 @@ CI run of revision a11485d took 27 minutes on 8 cores against 22 minutes without
 twenty extra runs were dispatched beside the three frame runs, which set CI's time, and each
 frame took 784 to 836 s instead of 665 to 704 s. The row now runs its samples at tt only. That run
 gave 0.72, 0.65 and 0.77 uA at tt, slow and fast, so typical stands for the others well enough.
+
+Bias layout against the kit's rules and the start-up row
+--------------------------------------------------------
+
+The first drawn bias failed in these ways:
+
+- Magic's snake rppd extracted as one resistor of 324.68 um for four 40 um legs, with both ends
+  on one node. The resistors are now straight segments side by side, joined at their heads by
+  Metal1, and LVS merges the series.
+- Every joint adds two heads of 35 ohm um over W to the simulated value. An ngspice run gave
+  19.60 kOhm for one 76 um rppd of 1 um and 19.81 kOhm for four 19 um ones. We shorten each
+  segment by the heads' worth, at most 0.8% of its length so that the summed length stays
+  within LVS's 1%: rfp and rfn are 28 x 34.02 um, rt 28 x 35.45 um, r2 4 x 28.55 um and r1
+  4 x 18.85 um, where the full cut of 1.07% would not pass.
+- rt and r2 came out 1.2% and 3.3% short in LVS, as the segment length was an integer division
+  in Tcl (1000 / 16). It is now computed in floating point.
+- The generator's Metal2 over a 0.5 um resistor head is 0.133 um2, under M2.d (0.144 um2). The
+  script draws a 0.36 x 0.47 um pad over every head.
+- Rows first placed at one height, before their channels were packed, put identical generated
+  cells on one point, which Magic refuses ("Can't place a cell on an exact copy of itself").
+  Each row is now placed 1000 um apart and lowered to its height.
+
+With the output mirrors in the top row and their ports taken down across the wake logic, the
+extracted start-up at typical took 2.51 us against 1.32 us on the schematic. The current had
+settled by 2.3 us, but when ``byp`` fell at 3.5 us a 3 ns spike of 1.3% reached ``ibn_amp``
+through a fraction of a femtofarad of wiring. The output mirrors now sit in the bottom row,
+whose ports leave at the bottom edge without crossing the logic's lines, and the same run
+gives 1.33 us.

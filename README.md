@@ -104,10 +104,17 @@ read tell the two apart: the null model misses them by 140 to 1,140 nA and 194 t
 Four planted faults run in CI, and each is caught: the bias start-up slip (`bias_startup_ramp`),
 Rf drawn at half its length (`model_rt`, 22.5 to 27.0 kOhm over the corners), the HOLD count one
 cycle short (`logic_bench`, 2,440 failures) and the S1 gate via missing in the core's layout (LVS).
+A fifth, the Via2 missing from r1's lead in the bias's layout, is caught by LVS in
+`signoff run signoff/bias.toml`.
 
 The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
 (`signoff run signoff/core.toml`). It covers 15,523 um2 (141.7 x 109.6 um), and its extracted
-wiring adds 219 fF. The bias, the op-amp with Rf and Cf and the phase driver are not drawn yet.
+wiring adds 219 fF. The drawn bias passes the same checks in `signoff run signoff/bias.toml`
+(run locally on revision ff8dc3e). It covers 26,968 um2 (144.5 x 186.6 um) with its five MIM
+capacitors over the resistors and the wake logic, its extracted wiring adds 1,679 fF, and on
+that extraction it starts within 1% in 1.33 us at typical, 1.73 us at slow and 1.03 us at fast.
+Both blocks pass the kit's antenna rules (`make antenna`). The op-amp with Rf and Cf and the
+phase driver are not drawn yet.
 The sequencer, placed and routed by the stock flow, has a 62.4 x 60.5 um core. Pedestal and
 settling with the core as schematic and as extraction are compared in doc/extracted.rst, from
 the same CI run. Records outside CI are in doc/mismatch.rst (100 mismatch samples at each
@@ -115,6 +122,8 @@ corner, worst 47.4 nA at fast), doc/crossings.rst (seven corner crossings, every
 against dark current); each names the revision it was run on.
 
 ![The drawn core: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter and booster capacitors above](doc/core_layout.png)
+
+![The drawn bias: output mirrors at the bottom edge, the beta multiplier, the filter mirrors and the wake logic above, the rppd resistors on top under the MIM capacitors](doc/bias_layout.png)
 
 One frame at typical from the `frame` bench of the same CI run, with the core extracted, drawn by
 scripts/plot_frame.tcl:
@@ -160,19 +169,23 @@ packages; `.ci/run` installs any that are missing.
 | OpenROAD flow scripts (`$FLOW_HOME`, default /opt/orfs/flow) with OpenROAD | the stock flow that places and routes the sequencer for the `flow` bench; not a Debian package, so `.ci/run` stops if it is missing |
 | tclsh and tcllib | the measurements, the netlist writer and the tests |
 | gnuplot | the frame plot of `make` and the datasheet's plots |
-| Magic | draws the core from layout/core.tcl into build/layout/core.gds; `signoff` extracts it |
-| Netgen and KLayout | LVS and the kit's DRC deck inside `signoff`; KLayout also draws doc/core_layout.png |
+| Magic | draws the core and the bias from layout/core.tcl and layout/bias.tcl into build/layout; `signoff` extracts them |
+| Netgen and KLayout | LVS and the kit's DRC deck inside `signoff`; KLayout also adds EXTBlock over the bias's rppd, runs the kit's antenna rules (`make antenna`) and draws the layout pictures |
 
 The IHP SG13G2 kit is expected under `$PDK_ROOT` (default /opt/pdk).
 
 ## Use
 
-`make` builds the netlists, the sequencer and the core's layout, runs one frame at typical (about
+`make` builds the netlists, the sequencer and the layouts of the core and the bias, runs one frame at typical (about
 10 minutes) and prints the read current, and writes build/frame_tt.png with `out` and the phases.
 `make test` runs the own tests (measurements, table scripts, netlist writer and sequencer) and then
 `signoff run` on every configuration in signoff/: kirdarkcancel.toml (every row of the
-specification, with the core extracted) and core.toml (the drawn core alone: DRC, LVS and read
-settling on its extraction). `make sim BENCH=pedestal CORNER=slow` runs one bench at one corner.
+specification, with the core extracted), core.toml (the drawn core alone: DRC, LVS and read
+settling on its extraction) and bias.toml (the drawn bias alone: DRC, LVS and start-up on its
+extraction). `make sim BENCH=pedestal CORNER=slow` runs one bench at one corner. `signoff` does
+not check antennas, so `make antenna` runs the kit's KLayout deck in antenna-only mode on both
+drawn blocks into build/antenna; scripts/antenna.tcl reads each report and fails on any
+violation, and on a report or log that is missing, garbled or cut short.
 
 Records too long for CI are make targets whose results are committed in doc/:
 
@@ -181,7 +194,7 @@ Records too long for CI are make targets whose results are committed in doc/:
 | `make mismatch JOBS=8` | the pedestal with 100 mismatch samples at each corner | doc/mismatch.rst |
 | `make crossings JOBS=8` | each block's shortest bench at seven corner crossings, the pedestal with 5 samples | doc/crossings.rst |
 | `make extracted` | pedestal and settling on the schematic core, beside the last sign-off run on the extracted core | doc/extracted.rst |
-| `make layout-picture` | a picture of build/layout/core.gds | doc/core_layout.png |
+| `make layout-picture` | pictures of build/layout/core.gds and build/layout/bias.gds | doc/core_layout.png, doc/bias_layout.png |
 | `make pedestal-sweep JOBS=3` | the pedestal against dark current, 0 to 10 uA, at each corner on nominal devices | doc/pedestal_sweep.rst, doc/pedestal_sweep.png |
 | `make datasheet` | the datasheet's tables and plots from the last sign-off run of both configurations | doc/datasheet_tables.rst and its plots |
 | `make flow`, `make flow-picture` | the stock OpenROAD flow on the sequencer into build/flow, and a picture of the routed block | doc/sequencer_routed.png |
@@ -195,7 +208,7 @@ signoff/pending, which CI prints.
 |---|---|
 | xschem | leaf cells: bias (drawn wired, with its symbol), rgc_in, mem, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
 | spice | upper levels: core, tia, phases, afe and the top, kirdarkcancel |
-| layout | core.tcl, the Magic script that draws the core |
+| layout | core.tcl and bias.tcl, the Magic scripts that draw the core and the bias, their shared helpers in draw.tcl, and extblock.py |
 | crossings | the configuration of the corner crossings, run outside CI |
 | rtl | the sequencer |
 | model | the real-number model of the analog channel and its Icarus testbenches |
@@ -203,6 +216,6 @@ signoff/pending, which CI prints.
 | sweeps | the configuration of the pedestal against dark current, run outside CI |
 | benches | ngspice decks and the Tcl scripts that take their figures |
 | scripts | synthesis, the SPICE netlist writer, the measurement library, plots |
-| signoff | the two sign-off configurations, their locked limits and the pending list |
+| signoff | the three sign-off configurations, their locked limits and the pending list |
 | tests | own tests, their cases and the planted faults |
 | doc | design notes, the design review, the recorded mismatch, crossing and extracted tables, the records of the noise attempts, plots |
