@@ -144,15 +144,6 @@ proc gate_up {name} {
     return [expr {$l >= 1 && $w >= 2}]
 }
 
-proc add_unique {listname args} {
-    upvar 1 $listname items
-    foreach item $args {
-        if {$item ni $items} {
-            lappend items $item
-        }
-    }
-}
-
 proc moveto {inst x y} {
     select cell $inst
     move to ${x}um ${y}um
@@ -348,8 +339,8 @@ proc plate {x y kind} {
     return [expr {$y - 1.0}]
 }
 
-# Tracks of one channel share a line where their spans are 1.6 um apart (left edge first,
-# as all their stubs come from one side); returns the number of lines
+# Tracks of a channel share a line where their spans are 1.6 um apart, left edge first; every
+# stub comes from one side, so no order between lines is needed. Returns the number of lines.
 proc pack {channel} {
     global span line
     set keys [lsort -command {apply {{a b} {
