@@ -16,7 +16,7 @@ array set fet {
     mpc2 {p 8    1    2 pb        pc        net2}
     mp3  {p 4    2    1 net5      pb        vdd}
     mpc3 {p 4    1    1 nc        pc        net5}
-    mnd  {n 1    4    1 nc        nc        vss}
+    mnd  {n 1    10   1 nc        nc        vss}
     mn4  {n 2    2    1 pc        nb        vss}
     mpd  {p 1    6    1 pc        pc        vdd}
     ms1  {p 0.3  60   1 st        pwr_b     vdd}
@@ -103,16 +103,17 @@ array set resistor {
 array set capacitor {
     cfp {58.5 pbf  vdd}
     cfn {58.5 nbf  vss}
-    ct  {45   t    vss}
-    cv  {32   vref vdd}
+    ct  {45   t    vdd}
+    cv  {28.6 vref vdd}
+    cvs {14.3 vref vss}
     cr  {10   gr   vss}
 }
 
 # device rows from the bottom, PMOS island then NMOS; the k-th use of a name draws its k-th unit
 set rows {
     {{mo1 mo2 mo2 mo1 moc1 moc2 moc2 moc1 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
-    {{ms1 mq3 mq4 mq5 mq7} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 mnd ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
-    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd} {mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 kn1 kn1 kt1 kt1}}
+    {{ms1 mq3 mq4 mq5 mq7} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
+    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd} {mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 kn1 kn1 kt1 kt1 mnd}}
     {{mfp1 mfp1 mfp1 mfp1 mfp1 mfp1 mfc1 mfc1 mfc1 mfc1 mfc1 mfc1 mfp mfp mfp mfp mfp mfp kp1 kp1 kp1 kp1 kp1} {}}
     {{bp bpd kp2 kp3 mtu mah mbh map1 map2 maj mbp1 mbp2 mbj} {bn bnd kn2 kn3 mal mbl man1 man2 mai mbn1 mbn2 mbi}}
 }
@@ -123,7 +124,7 @@ set resistors {rfp rt rfn r1 r2}
 # capacitors in rows from the top edge down, over the resistors and devices
 set capacitor_rows {
     {cfp cfn}
-    {ct cv cr}
+    {ct cv cvs cr}
 }
 
 set ports {vdd vss pwr pwr_b ibn_in ibp_in ibn_mem ibn_amp vref vbp_track}
