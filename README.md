@@ -110,7 +110,7 @@ A fifth, the Via2 missing from r1's lead in the bias's layout, is caught by LVS 
 The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
 (`signoff run signoff/core.toml`). It covers 15,523 um2 (141.7 x 109.6 um), and its extracted
 wiring adds 219 fF. The drawn bias passes the same checks in `signoff run signoff/bias.toml`
-(run locally on revision ff8dc3e). It covers 26,968 um2 (144.5 x 186.6 um) with its five MIM
+(run locally on revision 1533f7d). It covers 25,908 um2 (138.9 x 186.6 um) with its six MIM
 capacitors over the resistors and the wake logic, its extracted wiring adds 1,679 fF, and on
 that extraction it starts within 1% in 1.33 us at typical, 1.73 us at slow and 1.03 us at fast.
 Both blocks pass the kit's antenna rules (`make antenna`). The op-amp with Rf and Cf and the
