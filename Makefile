@@ -87,7 +87,7 @@ check: netlist
 	tclsh tests/run_tests.tcl
 
 # the README's test command
-test: check signoff
+test: check antenna signoff
 
 # every configuration, whole; a failing one does not stop the others
 signoff: netlist

@@ -409,3 +409,74 @@ settled by 2.3 us, but when ``byp`` fell at 3.5 us a 3 ns spike of 1.3% reached 
 through a fraction of a femtofarad of wiring. The output mirrors now sit in the bottom row,
 whose ports leave at the bottom edge without crossing the logic's lines, and the same run
 gives 1.33 us.
+
+Power-up with the enable already high
+-------------------------------------
+
+With ``vddd`` and ``pwr_on`` up before ``vdd`` rose over 1 us, the first frame read 4.29 uA at
+typical (``powerup``, core extracted, before the fix). The wake timer's capacitor returned to
+``vss`` and charged only through ``mtu``, which ``pwr`` keeps off, so ``t`` stayed at 0 V. Neither
+boost nor bypass fired, and the filter nodes settled from the rails with their 2.5 us. ``ct`` now
+returns to ``vdd``, so ``t`` rises with the supply and every power-up is a wake. The same run
+now reads 15.2 nA at typical, 12.7 nA at slow and 15.3 nA at fast, as after an ordinary wake, and
+the output is within 0.5% 2.8 us after ``vdd`` passes 95% at slow.
+
+Supply steps in HOLD
+--------------------
+
+A 100 mV step of ``vdd`` moved the held pedestal by up to 33 nA at fast when it came 0.5 us
+before the read. Four causes stood behind it, and we removed them in turn. The ``supply_step``
+figures below are the worst over the four moments and both signs, core extracted, other blocks
+schematic.
+
+- ``rfp``'s body sat on ``vss`` while ``cfp`` returns to ``vdd``, so ``pbf`` lagged a step and I_B0
+  relaxed with the filter's 2.5 us. The bodies of ``rfp``, ``rt`` and ``r2`` are now on ``vdd``,
+  the rail of their capacitors, and the drawn bias lays them over an n-well on ``vdd``.
+- ``g`` coupled about 12 fF to the substrate (11.4 fF of wiring in the extraction and the
+  junction of S0's NMOS half), so a step moved the held Vsg by 0.6% of itself, about 17 nA at
+  typical through gm of M1. We first gave the ``g`` line neighbours that follow ``vdd`` and a
+  Metal1 ``vdd`` shield, which moved only 2 fF. Most of the rest came from the hold capacitor.
+  Magic counts the top plate's TopMetal1 area as capacitance to the substrate, so ``g`` is now
+  the bottom plate, over a Metal4 comb and inside a Metal5 ring, both on ``vdd``. S0 became a
+  PMOS alone, since ``g`` and ``vbp_track`` never come near ``vss``. Together these left 3.6 fF.
+- I_B0 moved by 0.74%/V because the NMOS cascode gate ``nc`` left ``mn2`` only 0.2 V of drain
+  voltage, so the beta multiplier's current followed the cascode's small residue of the step.
+  A longer ``mnd`` raises ``nc``: 6 um took the sensitivity to 0.40%/V and 10 um to 0.22%/V. But
+  with 5 um or more the DC operating point of the loop benches (``stab_in``, ``stab_mem``,
+  ``stab_tia``) was lost at slow, where gmin and source stepping failed and the transient
+  operating point landed elsewhere. ``mnd`` stays 4 um. Its residue now partly cancels what is
+  left on ``g``, which is why the figure is smallest at typical and largest at fast.
+- A step 0.5 us before the read still left 10 nA at slow. ``vref`` jumped with ``vdd`` through its
+  1.5 pF filter, ``out`` followed it only through the loop, and the difference had not decayed
+  by the read. A filter to ``vss`` instead gave 43 nA of the other sign, so the filter is now
+  split: 1.2 pF to ``vdd`` and 0.3 pF to ``vss``.
+
+In order, the figure went from 13.7 / 13.3 / 11.5 nA at typical, slow and fast (bodies moved,
+capacitor flipped over its plane, 10 um ``mnd``) to 11.0 nA at typical with S0 as a PMOS, to
+5.4 / 10.0 / 4.6 nA with the Metal5 ring and the stub shields, and to 5.4 / 5.2 / 4.6 nA with
+the split ``vref`` filter. With ``mnd`` back at 4 um and the bias's finger counts of the next
+note it reads 2.0 / 2.9 / 9.7 nA.
+
+Finger widths of the drawn bias
+-------------------------------
+
+The first drawn bias split ``mn2``, the PMOS mirror pair and the output mirrors into unit
+devices of other finger widths than the schematic's, for example ``mn2`` as four 4 um fingers
+where the schematic had one of 16 um, and ``mfn`` as three 8 um fingers where the schematic had
+six of 4 um. LVS merges parallel devices, so it matched, but the kit's model gives a narrow
+finger less current per micron. On that extraction the track intercept rose from 0.06 to
+0.41 uA at fast and ``vref`` sat 39 mV higher. The schematic now gives ``ng`` equal to the drawn
+units for ``mn2``, ``mnc2``, ``mp1``, ``mp2`` and their cascodes, ``kp1``, ``kn1``, ``kt1``,
+``mrc`` and ``mra``, and the layout draws ``mfn``, ``mfn2`` and ``mfc2`` as six fingers and the
+output mirrors ``mo1`` and ``mo2`` as one, as the schematic does. Each mirror then has one
+finger width on both sides, and the bias alone reads ``vref`` within 3 mV of its schematic.
+
+The drawn bias is not yet in the channel
+----------------------------------------
+
+With the bias extracted in the channel's configuration, ``wake`` took 5.4 us at typical against
+2.35 us on its schematic (the locked row allows 5 us), and the power-up pedestal rose from 15 to
+27 nA. On the bias alone the extraction shows a slow tail that the schematic does not: over 5 to
+29 us after the enable edge ``vref`` falls by 1.9 mV and the I_B0 gate by 0.14 mV (0.3 and 0 mV on
+the schematic). The channel's configuration therefore still simulates the bias's schematic, and
+the item stands in signoff/pending until the cause is found.

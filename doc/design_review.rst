@@ -8,8 +8,10 @@ which ran its netlists outside the project and read the plan for the drawn core,
 real-number model and the logic bench. Rows 20 to 30 come from a third round, after the
 specification was built, which read the netlists, the extracted core and the waveforms of a
 clean-clone CI run, ran them outside the project, and read the plan for the modes and the drawn
-channel. The table gives the fix now in the design and the run that covers it. No limit of the
-specification was eased.
+channel. Rows 31 to 34 come from a fourth round, after the modes were built, which read the bias
+netlist, the supply-step and noise decks and their waveforms, ran them outside the project, and
+hunted faults across the bias before it was drawn. The table gives the fix now in the design and
+the run that covers it. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -284,3 +286,43 @@ specification was eased.
      - The long cases (2 ms of SLEEP, the 63-cycle hold, track) run on ``afe`` with driven
        phases. The keep-out belongs to the drawn channel and its LEF, not built yet.
      - CI's run times for ``sleep``, ``pedestal63`` and ``track``.
+   * - 31
+     - Supply rejection held only at the moment its bench stepped ``vdd``. A +100 mV step 0.5 us
+       before the read moved the pedestal by 24.9 nA at typical and 33.4 nA at fast, because
+       ``rfp``'s body was on ``vss`` while ``cfp`` returns to ``vdd``. A static 10 to 18 nA
+       remained from ``g``'s parasitics to ``vss`` and I_B0's own supply sensitivity.
+     - high
+     - Every filter resistor's body is on the rail its capacitor returns to. ``g`` is the hold
+       capacitor's bottom plate over a ``vdd`` plane and ring, its wiring is shielded, and S0 is a
+       PMOS alone, which leaves 3.6 fF to ``vss`` in the extraction. ``vref``'s filter is split
+       between ``vdd`` and ``vss``, so ``vref`` and ``out`` move together after a fast step. S1 is
+       unchanged.
+     - ``supply_step`` at every corner with steps 0.1 us after the HOLD edge, mid-HOLD, and 1 and
+       0.5 us before the read, both signs (row ``supply_step``, the worst of the eight).
+   * - 32
+     - The noise estimate left out the noise sampled onto ``g``. ``.noise`` of ``g`` in SAMPLE
+       times gm of M1 gives 7.0 nA at typical and 8.1 nA at fast, 74% of it above 16 kHz, where a
+       10 us hold no longer cancels it.
+     - medium
+     - The estimate combines, device by device, the read path's density in HOLD and the density
+       sampled onto ``g`` in SAMPLE with the correlation that a hold of T leaves, M1's channel
+       noise taking the place of kT/C. It is printed at 4, 20 and 63 cycles with its parts. The
+       stretch row holds, and the own rows on noise stay open with the new figures.
+     - ``noise`` at every corner (rows ``noise``, ``noise_adc``, ``noise_bias_share``); the
+       measurement's own tests.
+   * - 33
+     - With ``en`` high before ``vdd`` rises, the wake timer never ran and the first frame read
+       4.29 uA at typical and 7.29 uA at slow.
+     - high
+     - The timer capacitor returns to ``vdd``, so ``t`` rises with the supply and every power-up
+       is a wake.
+     - ``powerup`` at every corner: ``en`` high, ``vdd`` over 1 us, the first frame's pedestal
+       (row ``powerup_pedestal``, 50 nA) and the wake from ``vdd`` at 95% (row
+       ``powerup_wake``, 5 us).
+   * - 34
+     - The drawn channel's CI can pass 30 minutes. The three frames take 13 minutes each and the
+       faults run after them, and the extraction of each drawn block adds nodes to every frame.
+     - medium
+     - CI prints each run's time. The drawn bias comes in first, and the frame is shortened
+       before any corner, row or fault is dropped.
+     - CI's run times of ``frame`` and the faults.

@@ -16,7 +16,7 @@ array set fet {
     mpc2 {p 8    1    2 pb        pc        net2}
     mp3  {p 4    2    1 net5      pb        vdd}
     mpc3 {p 4    1    1 nc        pc        net5}
-    mnd  {n 1    10   1 nc        nc        vss}
+    mnd  {n 1    4    1 nc        nc        vss}
     mn4  {n 2    2    1 pc        nb        vss}
     mpd  {p 1    6    1 pc        pc        vdd}
     ms1  {p 0.3  60   1 st        pwr_b     vdd}
@@ -34,9 +34,9 @@ array set fet {
     mq7  {p 1    0.5  1 pd        pwr       vdd}
     mfp1 {p 48   2    6 net6      pb        vdd}
     mfc1 {p 48   1    6 nd        pc        net6}
-    mfn  {n 24   2    3 nd        nd        vss}
-    mfn2 {n 24   2    3 net8      nb        vss}
-    mfc2 {n 24   1    3 pd        nc        net8}
+    mfn  {n 24   2    6 nd        nd        vss}
+    mfn2 {n 24   2    6 net8      nb        vss}
+    mfc2 {n 24   1    6 pd        nc        net8}
     mfp  {p 48   2    6 pd        pd        vdd}
     bp   {p 1    0.45 1 pd        byp_b     pbf}
     bpd  {p 0.5  0.45 1 pbf       byp       pbf}
@@ -66,10 +66,10 @@ array set fet {
     mbp2 {p 2    0.45 1 byp       net19     net20}
     mbi  {n 1    0.45 1 byp_b     byp       vss}
     mbj  {p 2    0.45 1 byp_b     byp       vdd}
-    mo1  {p 8    2    2 net10     pbf       vdd}
-    moc1 {p 8    1    2 ibn_in    pc        net10}
-    mo2  {p 8    2    2 net11     pbf       vdd}
-    moc2 {p 8    1    2 ibn_amp   pc        net11}
+    mo1  {p 8    2    1 net10     pbf       vdd}
+    moc1 {p 8    1    1 ibn_in    pc        net10}
+    mo2  {p 8    2    1 net11     pbf       vdd}
+    moc2 {p 8    1    1 ibn_amp   pc        net11}
     mo3  {p 1.6  2    1 net12     pb        vdd}
     moc3 {p 1.6  1    1 ibn_mem   pc        net12}
     mo4  {n 1.6  2    1 net13     nb        vss}
@@ -111,10 +111,10 @@ array set capacitor {
 
 # device rows from the bottom, PMOS island then NMOS; the k-th use of a name draws its k-th unit
 set rows {
-    {{mo1 mo2 mo2 mo1 moc1 moc2 moc2 moc1 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
+    {{mo1 mo2 moc1 moc2 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
     {{ms1 mq3 mq4 mq5 mq7} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
-    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd} {mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 kn1 kn1 kt1 kt1 mnd}}
-    {{mfp1 mfp1 mfp1 mfp1 mfp1 mfp1 mfc1 mfc1 mfc1 mfc1 mfc1 mfc1 mfp mfp mfp mfp mfp mfp kp1 kp1 kp1 kp1 kp1} {}}
+    {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd} {mfn mfn mfn mfn2 mfn2 mfn2 mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 mfc2 mfc2 mfc2 mnd}}
+    {{mfp1 mfp1 mfp1 mfp1 mfp1 mfp1 mfc1 mfc1 mfc1 mfc1 mfc1 mfc1 mfp mfp mfp mfp mfp mfp kp1 kp1 kp1 kp1 kp1} {kn1 kn1 kt1 kt1}}
     {{bp bpd kp2 kp3 mtu mah mbh map1 map2 maj mbp1 mbp2 mbj} {bn bnd kn2 kn3 mal mbl man1 man2 mai mbn1 mbn2 mbi}}
 }
 

@@ -28,31 +28,31 @@ T {t passes a quarter of vdd: bypass closes} 2300 1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1040 100 0 1 {name=mn1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {unit diode, W/L 2
 sets 5 uA with R1} 945 90 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=mn2 l=2u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=mn2 l=2u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {K = 4 times xmn1} 1395 90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -80 0 1 {name=mnc2 l=1u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 -80 0 1 {name=mnc2 l=1u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {cascode, keeps xmn2 drain
 fixed for supply rejection} 1245 -90 0 1 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1320 190 0 0 {name=r1 w=1u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {20 kOhm rppd sets I = 5 uA} 1335 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -380 0 0 {name=mp1 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -380 0 0 {name=mp1 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {L 2 um for matching,
 Vov near 0.25 V} 1095 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=mpc1 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -260 0 0 {name=mpc1 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {cascode, supply rejection} 1095 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -380 0 0 {name=mp2 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -380 0 0 {name=mp2 l=2u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {same as xmp1} 1395 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -260 0 0 {name=mpc2 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -260 0 0 {name=mpc2 l=1u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {same as xmpc1} 1395 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -380 0 0 {name=mp3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {half current for
 the cascode bias} 1695 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -260 0 0 {name=mpc3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {matches xmpc1 drain} 1695 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {long diode: nc leaves mn2 0.3 V,
-so vdd barely moves it; longer
-lost the operating point at slow} 1545 90 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak diode, nc about Vgs + 0.25 V;
+longer gives mn2 more room but
+loses the operating point at slow} 1545 90 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 100 0 1 {name=mn4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half current for pc} 800 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -380 0 0 {name=mpd l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -121,7 +121,7 @@ T {bypass of rfn} 2445 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2560 -100 3 1 {name=bnd l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half-size dummy takes
 back the channel charge} 2605 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -380 0 1 {name=kp1 l=2u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2280 -380 0 1 {name=kp1 l=2u w=40u ng=5 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {25 uA more into nd
 while the filters slew} 2330 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2600 -380 0 0 {name=kp2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -129,10 +129,10 @@ T {passes pb in boost} 2470 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2440 -380 0 0 {name=kp3 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {weak, the boost fades
 over tens of ns} 2470 -305 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3040 100 0 1 {name=kn1 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 100 0 1 {name=kn1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {25 uA more out of pd
 while the filters slew} 3040 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 100 0 0 {name=kt1 l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 100 0 0 {name=kt1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {25 uA more from vbp_track} 3240 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 100 0 0 {name=kn2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {passes nb in boost} 3695 90 0 0 0.2 0.2 {}
@@ -209,9 +209,9 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 4840 -20 0 0 {name=moc6 l=1u w=4u ng=1 m=1 model=
 T {cascode, output resistance} 4935 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5560 -380 0 0 {name=mr1 l=2.5u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {copy of M1, 4/2.5 um} 5655 -390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -260 0 1 {name=mrc l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 -260 0 1 {name=mrc l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {copy of M2, 10/1 um} 5505 -270 0 1 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5840 -380 0 0 {name=mra l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5840 -380 0 0 {name=mra l=1u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {copy of the memory amplifier
 PMOS, 10/1 um at 1 uA} 5935 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5840 100 0 0 {name=mrl l=2u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
