@@ -155,13 +155,14 @@ crossings: netlist
 		--out doc/crossings.rst || status=1; \
 	exit $$status
 
-# Datasheet tables and plots from the last signoff run of both configurations,
+# Datasheet tables and plots from the last signoff runs of the three configurations,
 # into doc/datasheet_tables.rst and doc/*.png
 .PHONY: datasheet datasheet-plots pedestal-sweep
 MODELS_RUN := build/signoff/kirdarkcancel
 CORE_RUN := build/signoff/core
+BIAS_RUN := build/signoff/bias
 datasheet: datasheet-plots
-	tclsh scripts/datasheet_tables.tcl --models $(MODELS_RUN) --core $(CORE_RUN) \
+	tclsh scripts/datasheet_tables.tcl --models $(MODELS_RUN) --core $(CORE_RUN) --bias $(BIAS_RUN) \
 		--run "$(RUN)" --out doc/datasheet_tables.rst
 
 datasheet-plots:

@@ -106,6 +106,9 @@ proc datasheet::core_netlist {cells} {
     if {[regexp -line -nocase {^\.subckt\s+core\s} $text]} {
         return schematic
     }
+    if {[regexp -line {^\* bias, extracted by Magic\s*$} $text]} {
+        return "extracted bias"
+    }
     return "no core"
 }
 
@@ -155,7 +158,7 @@ proc datasheet::source_of {root bench points} {
 }
 
 proc datasheet::core_words {found} {
-    return [join [lmap core $found {expr {$core eq "extracted" ? "extracted core" : $core eq "no core" ? "schematic, no core" : "schematic"}}] " and "]
+    return [join [lmap core $found {expr {$core eq "extracted" ? "extracted core" : $core eq "no core" ? "schematic, no core" : $core eq "extracted bias" ? "extracted bias, no core" : "schematic"}}] " and "]
 }
 
 # Verdict words of a row from the run's table.md, without the tool's netlist
@@ -437,6 +440,14 @@ proc datasheet::noise_lines {root} {
     return [list $totals $parts]
 }
 
+proc datasheet::report_verdict {report} {
+    set data [json::json2dict [records::read_text $report]]
+    if {![dict exists $data verdict]} {
+        error "$report: no verdict"
+    }
+    return [dict get $data verdict]
+}
+
 proc datasheet::report_figure {report name} {
     set data [json::json2dict [records::read_text $report]]
     if {![dict exists $data figures $name]} {
@@ -562,21 +573,26 @@ proc datasheet::cell_devices {cell folders areas} {
     return [list $count $total]
 }
 
-# Every block of the channel: the drawn core's area, and for the others their
-# footprint scaled by the packing that the drawn core shows. The sequencer is
-# its cell area at the utilisation below.
-proc datasheet::area_lines {core_area folders stat} {
+# Every block of the channel: the drawn areas of the core and the bias, and for
+# the others their footprint scaled by the packing that the drawn core shows.
+# The sequencer is its cell area at the utilisation below.
+proc datasheet::area_lines {core_area bias_area folders stat} {
     variable utilisation
     lassign [cell_areas $stat] areas sequencer cells
     lassign [cell_devices core $folders $areas] core_count core_footprint
     set packing [expr {$core_area / $core_footprint}]
     set lines [list [list core $core_count [format %.0f $core_footprint] [format %.0f $core_area] "drawn"]]
     set total $core_area
-    foreach {block words} {bias "footprint times packing" tia "footprint times packing" phases "footprint times packing"} {
+
+    lassign [cell_devices bias $folders $areas] count footprint
+    lappend lines [list bias $count [format %.0f $footprint] [format %.0f $bias_area] "drawn"]
+    set total [expr {$total + $bias_area}]
+
+    foreach block {tia phases} {
         lassign [cell_devices $block $folders $areas] count footprint
         set area [expr {$footprint * $packing}]
         set total [expr {$total + $area}]
-        lappend lines [list $block $count [format %.0f $footprint] [format %.0f $area] $words]
+        lappend lines [list $block $count [format %.0f $footprint] [format %.0f $area] "footprint times packing"]
     }
     set area [expr {$sequencer / $utilisation}]
     set total [expr {$total + $area}]
@@ -590,28 +606,38 @@ proc datasheet::document {options} {
     set run [dict get $options run]
     set models [dict get $options models]
     set core [dict get $options core]
+    set bias [dict get $options bias]
 
     set models_rows [records::spec_rows [dict get $options config]]
     set core_rows [records::spec_rows [dict get $options core-config]]
+    set bias_rows [records::spec_rows [dict get $options bias-config]]
     set lines [row_lines $models $models_rows [values $models] [records::table [file join $models spec table.md]]]
     lappend lines {*}[row_lines $core $core_rows [values $core] [records::table [file join $core spec table.md]] \
         ", core configuration"]
+    lappend lines {*}[row_lines $bias $bias_rows [values $bias] [records::table [file join $bias spec table.md]] \
+        ", bias configuration"]
     set rt_lines [transimpedance_lines $models]
     set power [power_lines $models]
     set model [model_lines $models]
     set sleep [sleep_lines $models]
     lassign [noise_lines $models] noise_totals noise_parts
+
     set report [file join $core report.json]
-    set area [report_figure $report core.area_um2]
-    set wiring [report_figure $report core.wiring_fF]
-    set verdict [dict get [json::json2dict [records::read_text $report]] verdict]
-    lassign [area_lines $area [dict get $options cells] [dict get $options stat]] area_rows packing total
+    set core_area [report_figure $report core.area_um2]
+    set core_wiring [report_figure $report core.wiring_fF]
+    set core_verdict [report_verdict $report]
+    set report [file join $bias report.json]
+    set bias_area [report_figure $report bias.area_um2]
+    set bias_wiring [report_figure $report bias.wiring_fF]
+    set bias_verdict [report_verdict $report]
+    lassign [area_lines $core_area $bias_area [dict get $options cells] [dict get $options stat]] area_rows packing total
 
     set text ".. Generated by scripts/datasheet_tables.tcl from the $run. Do not edit by hand.\n\n"
     append text ".. |run| replace:: $run\n\n"
     append text "Measured figures\n----------------\n\n"
     append text "Every table below was written by scripts/datasheet_tables.tcl from the $run, from\n"
-    append text "the run folders of the models configuration and of the core's own configuration.\n\n"
+    append text "the run folders of the models configuration and of the configurations of the drawn core\n"
+    append text "and the drawn bias.\n\n"
 
     append text "Rows of the specification\n~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
     append text "Each row is shown at the corners tt, slow and fast. Where a row runs mismatch samples the cell\n"
@@ -661,14 +687,16 @@ proc datasheet::document {options} {
     append text [records::list_table {Corner Device {Read (nA rms)} {Sampled (nA rms)} {Combined (nA rms)} {Share (%)}} $noise_parts]
     append text "\n\n"
 
-    append text "Area of the drawn core\n~~~~~~~~~~~~~~~~~~~~~~\n\n"
-    append text "The drawn core covers [format %.0f $area] um2, and its extracted wiring adds [format %.0f $wiring] fF.\n"
-    append text "The sign-off verdict of the core's own configuration in this run was $verdict.\n\n"
+    append text "Area of the drawn cells\n~~~~~~~~~~~~~~~~~~~~~~~\n\n"
+    append text "The drawn core covers [format %.0f $core_area] um2, and its extracted wiring adds [format %.0f $core_wiring] fF.\n"
+    append text "The drawn bias covers [format %.0f $bias_area] um2, and its extracted wiring adds [format %.0f $bias_wiring] fF.\n"
+    append text "In this run the sign-off verdict of the core's configuration was $core_verdict, and that of\n"
+    append text "the bias's configuration was $bias_verdict.\n\n"
 
     append text "Estimated area of the channel\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
-    append text "Only the core is drawn, so the area of the other blocks is an estimate from their netlists.\n"
-    append text "Each kit device is given a footprint: a MOS is (W + 0.8 um) by (L + 1.6 um) for its\n"
-    append text "contacts and gate ends, a cap_cmim (w + 1.2 um) by (l + 1.2 um), and an rppd\n"
+    append text "The core and the bias are drawn, and the area of the other blocks is an estimate from their\n"
+    append text "netlists. Each kit device is given a footprint: a MOS is (W + 0.8 um) by (L + 1.6 um) for\n"
+    append text "its contacts and gate ends, a cap_cmim (w + 1.2 um) by (l + 1.2 um), and an rppd\n"
     append text "(w + 0.8 um) by (l + 2 um). Wire-load capacitors are left out. The drawn core covers\n"
     append text "[format %.2f $packing] times the footprint of its own devices, and the other analog blocks are\n"
     append text "scaled by the same packing. The transimpedance stage (tia) holds the op-amp with Rf and Cf,\n"
@@ -693,9 +721,10 @@ proc datasheet::document {options} {
 
 proc datasheet::main {arguments} {
     set options [dict create models build/signoff/kirdarkcancel core build/signoff/core \
-        config signoff/kirdarkcancel.toml core-config signoff/core.toml out doc/datasheet_tables.rst \
+        bias build/signoff/bias config signoff/kirdarkcancel.toml core-config signoff/core.toml \
+        bias-config signoff/bias.toml out doc/datasheet_tables.rst \
         cells {build/netlist spice} stat build/synth/sequencer_stat.txt]
-    set names {models core config core-config cells stat run out}
+    set names {models core bias config core-config bias-config cells stat run out}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
         if {![regexp {^--(.+)$} $word -> name] || $name ni $names} {

@@ -12,7 +12,7 @@ set cases tests/cases/datasheet
 # Cells that each bench's runs hold
 set cells_of {
     pedestal extracted settle extracted frame extracted droop extracted model extracted
-    phases extracted noise no_core offset no_core
+    phases extracted noise no_core offset no_core startup bias
 }
 
 # Figures of the runs behind the tables beside the rows
@@ -67,7 +67,8 @@ proc run_folder {name values table} {
             continue
         }
         set bench [dict get {pedestal pedestal read_settling settle active_power frame function frame
-            noise noise droop droop model_agreement model gap phases opamp_offset offset} $row]
+            noise noise droop droop model_agreement model gap phases opamp_offset offset
+            bias_startup startup} $row]
         set where [string trim $where \"]
         if {[regexp {^(\w+), sigma of (\d+) samples$} $where -> corner count]} {
             set runs {}
@@ -132,15 +133,26 @@ proc core_run {name} {
     return $folder
 }
 
-proc options {models core} {
-    return [dict create models $models core $core config $::cases/config.toml \
-        core-config $::cases/core.toml cells $::cases/area stat $::cases/area/sequencer_stat.txt \
-        run "test run of revision abc1234" out [file join $::scratch datasheet.rst]]
+proc bias_run {name} {
+    set folder [run_folder $name bias_values.csv bias_table.md]
+    file copy -force [file join $::cases bias_report.json] [file join $folder report.json]
+    return $folder
 }
 
-proc tables_of {models core} {
+# The bias run is the shared one unless a case names its own
+proc options {models core {bias ""}} {
+    if {$bias eq ""} {
+        set bias $::bias
+    }
+    return [dict create models $models core $core bias $bias config $::cases/config.toml \
+        core-config $::cases/core.toml bias-config $::cases/bias.toml cells $::cases/area \
+        stat $::cases/area/sequencer_stat.txt run "test run of revision abc1234" \
+        out [file join $::scratch datasheet.rst]]
+}
+
+proc tables_of {models core {bias ""}} {
     set out [file join $::scratch datasheet.rst]
-    write $out [datasheet::document [options $models $core]]
+    write $out [datasheet::document [options $models $core $bias]]
     return [rst_tables $out]
 }
 
@@ -164,6 +176,7 @@ proc expect_refused {pattern complaint script} {
 
 set models [models_run models]
 set core [core_run core]
+set bias [bias_run bias]
 
 case known_rows {
     set rows [rows_by_first [lindex [tables_of $models $core] 0]]
@@ -350,6 +363,67 @@ case report_without_area {
     expect_refused {no figure core.area_um2} "accepted a report without the area" {tables_of $models $folder}
 }
 
+# The bias row comes last, after the core's. Its runs hold no core, and the
+# netlist column says so as it does for any bench without one.
+case bias_row {
+    set table [lindex [tables_of $models $core] 0]
+    set label {Bias start-up to within 1% of final, on the extracted bias, bias configuration}
+    expect_equal "last row" [lindex $table end 0] $label
+    set rows [rows_by_first $table]
+    expect_equal bias [dict get $rows $label] {{at most 2} us 1.21 1.65 0.957 {extracted bias, no core} met}
+}
+
+# Without the bias's 26812 um2 the total would be 68900
+case bias_area {
+    set out [file join $scratch datasheet.rst]
+    set rows [rows_by_first [lindex [tables_of $models $core] 6]]
+    expect_equal core [dict get $rows core] {3 136 15523 drawn}
+    expect_equal bias [dict get $rows bias] {2 36 26812 drawn}
+    expect_equal tia [dict get $rows tia] {2 452 51784 {footprint times packing}}
+    expect_equal phases [dict get $rows phases] {2 13 1515 {footprint times packing}}
+    set text [text_of $out]
+    if {![regexp {comes to about 95700 um2} $text]} {
+        error "total with the bias not in the text"
+    }
+    if {![regexp {The drawn bias covers 26812 um2, and its extracted wiring adds 1695 fF} $text]} {
+        error "bias area and wiring not in the text"
+    }
+    if {![regexp {run folders of the models configuration and of the configurations of the drawn core\s+and the drawn bias} $text]} {
+        error "the run folders of the bias are not named"
+    }
+}
+
+case bias_report_missing {
+    set folder [bias_run no_bias_report]
+    file delete [file join $folder report.json]
+    expect_refused {no such file: .*no_bias_report/report.json} "accepted a bias run without its report" \
+        {tables_of $models $core $folder}
+}
+
+case bias_report_without_area {
+    set folder [bias_run bare_bias]
+    write [file join $folder report.json] {{"verdict": "PASS", "figures": {"bias.wiring_fF": 1694.79}}}
+    expect_refused {no figure bias.area_um2} "accepted a bias report without the area" {tables_of $models $core $folder}
+}
+
+case bias_report_without_wiring {
+    set folder [bias_run unwired_bias]
+    write [file join $folder report.json] {{"verdict": "PASS", "figures": {"bias.area_um2": 26812.44}}}
+    expect_refused {no figure bias.wiring_fF} "accepted a bias report without the wiring" {tables_of $models $core $folder}
+}
+
+case bias_run_missing {
+    expect_refused {no such file: .*no_bias_run/spec/values.csv} "accepted a bias run that is not there" \
+        {tables_of $models $core [file join $scratch no_bias_run]}
+}
+
+case bias_row_missing_from_table {
+    set folder [bias_run no_bias_line]
+    write [file join $folder spec table.md] [join [lrange [split [text_of [file join $cases bias_table.md]] \n] 0 1] \n]
+    expect_refused {row bias_startup has values but no line} "accepted bias values that the verdicts leave out" \
+        {tables_of $models $core $folder}
+}
+
 case garbled_limits {
     set limits [file join $scratch limits.toml]
     write $limits "\[\[spec\]\]\nname = \"pedestal\"\nmax 200\n"
@@ -358,15 +432,16 @@ case garbled_limits {
 
 case script_without_run {
     set out [file join $scratch script.rst]
-    set result [run_tclsh scripts/datasheet_tables.tcl --models $models --core $core \
-        --config $cases/config.toml --core-config $cases/core.toml --out $out]
+    set result [run_tclsh scripts/datasheet_tables.tcl --models $models --core $core --bias $bias \
+        --config $cases/config.toml --core-config $cases/core.toml --bias-config $cases/bias.toml --out $out]
     expect_failure [list {*}$result $out] {--run must name the run}
 }
 
 case script_writes {
     set out [file join $scratch script.rst]
-    lassign [run_tclsh scripts/datasheet_tables.tcl --models $models --core $core \
-        --config $cases/config.toml --core-config $cases/core.toml --run "test run" --out $out] status output
+    lassign [run_tclsh scripts/datasheet_tables.tcl --models $models --core $core --bias $bias \
+        --config $cases/config.toml --core-config $cases/core.toml --bias-config $cases/bias.toml \
+        --run "test run" --out $out] status output
     expect_equal status $status 0
     expect_equal "table count" [llength [rst_tables $out]] 8
 }
@@ -385,14 +460,14 @@ case model_figure_missing {
     expect_refused {no agree_na} "accepted a model log without its agreement" {tables_of $folder $core}
 }
 
-# Footprints: core 7.28 + 125.44 + 2.87, drawn at twice that; bias 18 + 17.64;
-# tia 2.87 + 449.44; phases 5.443 + 7.79; sequencer 30 um2 at 60%
+# Footprints: core 7.28 + 125.44 + 2.87, drawn at twice that; bias 18 + 17.64,
+# drawn at 120 um2; tia 2.87 + 449.44; phases 5.443 + 7.79; sequencer 30 um2 at 60%
 case area_estimate {
-    lassign [datasheet::area_lines 271.18 $cases/area $cases/area/sequencer_stat.txt] lines packing total
+    lassign [datasheet::area_lines 271.18 120.0 $cases/area $cases/area/sequencer_stat.txt] lines packing total
     expect_near packing $packing 2.0 1e-9
-    expect_near total $total 1323.546 1e-3
+    expect_near total $total 1372.266 1e-3
     expect_equal core [lindex $lines 0] {core 3 136 271 drawn}
-    expect_equal bias [lindex $lines 1] {bias 2 36 71 {footprint times packing}}
+    expect_equal bias [lindex $lines 1] {bias 2 36 120 drawn}
     expect_equal tia [lindex $lines 2] {tia 2 452 905 {footprint times packing}}
     expect_equal phases [lindex $lines 3] {phases 2 13 26 {footprint times packing}}
     expect_equal sequencer [lindex $lines 4] {sequencer 3 30 50 {cell area at 60% utilisation}}
@@ -403,7 +478,7 @@ case area_unknown_device {
     file copy $cases/area $folder
     write [file join $folder bias.spice] ".subckt bias vdd vss\nXq1 c b e vss npn13G2 we=0.07u le=0.9u\n.ends\n"
     expect_refused {no netlist of npn13G2} "accepted a device with no footprint" \
-        {datasheet::area_lines 271.18 $folder $cases/area/sequencer_stat.txt}
+        {datasheet::area_lines 271.18 120.0 $folder $cases/area/sequencer_stat.txt}
 }
 
 case area_missing_netlist {
@@ -411,7 +486,7 @@ case area_missing_netlist {
     file copy $cases/area $folder
     file delete [file join $folder phases.spice]
     expect_refused {no netlist of phases} "accepted a block with no netlist" \
-        {datasheet::area_lines 271.18 $folder $cases/area/sequencer_stat.txt}
+        {datasheet::area_lines 271.18 120.0 $folder $cases/area/sequencer_stat.txt}
 }
 
 case area_garbled_width {
@@ -419,12 +494,12 @@ case area_garbled_width {
     file copy $cases/area $folder
     write [file join $folder switch.spice] ".subckt switch a b\nXn a ctl b vss sg13_hv_nmos w=O.6u l=0.45u\n.ends\n"
     expect_refused {"O.6" is not a number} "accepted a garbled width" \
-        {datasheet::area_lines 271.18 $folder $cases/area/sequencer_stat.txt}
+        {datasheet::area_lines 271.18 120.0 $folder $cases/area/sequencer_stat.txt}
 }
 
 case area_missing_stat {
     expect_refused {no such file} "accepted a missing synthesis report" \
-        {datasheet::area_lines 271.18 $cases/area [file join $scratch none.txt]}
+        {datasheet::area_lines 271.18 120.0 $cases/area [file join $scratch none.txt]}
 }
 
 # A row with samples and no corners of its own runs them at tt alone, so the other corners

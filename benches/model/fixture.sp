@@ -15,7 +15,7 @@ ipd in 0 pwl(0 0 0.5u 0 0.52u {dark})
 xdrive vddd 0 pwr_on_in sample_in hold_in pwr_on sample hold drive
 xphases vdd vddd 0 pwr_on sample hold pwr pwr_b s0 s0_b s1 s1_b s2 s2_b phases
 xbias vdd 0 pwr pwr_b ibn_in ibp_in ibn_mem ibn_amp vref vbp_track bias
-xcore vdd 0 in y vbp_track ibn_in ibp_in ibn_mem pwr_b s0 s0_b s1 s1_b s2 s2_b core
+xcore vdd 0 in y vbp_track ibn_in ibp_in ibn_mem pwr_b s0_b s1 s1_b s2 s2_b core
 cpd in 0 2p
 
 * The op-amp's summing node is held at a copy of vref, so vref carries no current and

@@ -1,0 +1,4 @@
+include = "tests/cases/datasheet/bias_limits.toml"
+
+[library]
+cells = ["bias"]
