@@ -77,7 +77,7 @@ Pins
      - analog
      - 1.35 V (slow) to 1.67 V (fast), ``vss`` in SLEEP
      - the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by
-       1.5 pF to ``vdd`` inside
+       1.2 pF to ``vdd`` and 0.3 pF to ``vss`` inside
    * - ``clk``
      - input
      - logic
@@ -339,29 +339,43 @@ count and raises ``valid`` until ``en`` falls. ``out`` then reads ``vref`` plus 
 whole photocurrent, dark current included, from 0 to 25 uA (it clips above about 25 uA at
 slow). In WAKE the memory transistor works as a static mirror of its replica, so its mismatch
 no longer cancels. The ``track`` bench reads 0, 10 and 20 uA, takes Rt from its own slope and
-refers the intercept to the input. In the |run| the intercept is 0.07 uA at each corner on
-nominal devices, and the worst of 10 mismatch samples at tt is 0.72 uA. The clean-clone CI run
-of revision a11485d also ran the samples at slow and fast, with worst cases of 0.65 and
-0.77 uA; CI now runs them at tt only, to stay within its time. Track mode therefore reads the
+refers the intercept to the input. In the |run| the intercept is 0.03 to 0.06 uA on nominal
+devices, and the worst of 10 mismatch samples at tt is 0.77 uA. The clean-clone CI run of
+revision a11485d also ran the samples at slow and fast, with worst cases of 0.65 and 0.77 uA on
+the bias of that time; CI now runs them at tt only, to stay within its time. Track mode therefore reads the
 dark level to a few percent of full scale, and the frame is the precise mode.
 
 Supply rejection in HOLD
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-The held current is referred to ``vdd`` through the hold capacitor, and the filtered gate line
-of I_B0 keeps its capacitor on ``vdd`` too. A step of +100 or -100 mV on ``vdd`` in the middle of
-HOLD moves the pedestal by at most 8.4 nA at tt, 7.5 nA at slow and 2.5 nA at fast in the |run|
-(``supply_step``, against the same run without the step).
+The held current is referred to ``vdd`` through the hold capacitor, and every filter of the bias
+has its resistor's body on the rail its capacitor returns to. ``g`` is the hold capacitor's
+bottom plate, shielded from the substrate by a ``vdd`` plane and ring, and its wiring runs over
+``vdd`` shields, so its parasitics to ``vss`` are 3.6 fF in the extraction. The ``supply_step``
+bench steps ``vdd`` by +100 or -100 mV at 0.1 us after the HOLD edge, mid-HOLD, and 1 us and
+0.5 us before the read, each against the same run without the step. The worst of the eight
+moves the pedestal by 2.0 nA at tt, 2.9 nA at slow and 9.7 nA at fast in the |run|.
+
+Power-up with the enable high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wake timer's capacitor returns to ``vdd``, so ``vdd`` rising with ``en`` already high is a
+wake like any other. The ``powerup`` bench raises ``vddd`` and the enable first and ``vdd`` over
+1 us, then samples at 6 us. The first frame's pedestal is at most 13.7 nA, and ``out`` is within
+0.5% of its final value 2.9 us after ``vdd`` passes 95% at slow, in the |run|.
 
 Noise as the converter reads it
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 A pseudo-differential converter reads ``out`` - ``vref``, and ``vref``'s own noise is common to
-both pins. The noise of ``out`` - ``vref`` is 6.0, 5.0 and 7.3 nA rms at tt, slow and fast
-in the |run|, against 6.3, 5.1 and 8.1 nA for ``out`` alone; the table Input-referred noise below
-gives both. The bias still gives about three quarters of that noise power, mostly the beta
-multiplier's flicker noise below the 64 kHz corner of the line filters, so the 6 nA row at fast
-and the 25% share are not met and stay on the pending list.
+both pins. The held current carries the noise that each device put on ``g`` when S1 opened, and
+the read subtracts the same device's noise a hold later, so the two cancel below about
+1/(2 pi T) and add above it. The estimate takes each device's read-path density from ``.noise``
+in HOLD and its sampled density from ``.noise`` of ``g`` in SAMPLE times gm of M1, and combines
+them for a hold of 20 cycles. It is 7.9, 6.5 and 9.6 nA rms at tt, slow and fast in the |run|,
+of which the read path alone is 5.7, 4.7 and 7.1 nA and the sampled part 7.0, 5.8 and 8.1 nA.
+For ``out`` alone it is 8.9, 7.3 and 11.0 nA. The bias gives 57 to 61% of the combined power,
+so the 6 nA row at fast and the 25% share are not met and stay on the pending list.
 
 .. include:: datasheet_tables.rst
 

@@ -24,18 +24,22 @@ cross-coupled level shifters and a SystemVerilog sequencer on sg13g2_stdcell com
 
 ## Results
 
-The configuration of the drawn core ends **SIGNOFF PASS**, and the models configuration ends
-**SIGNOFF OPEN**: every row is met except the two own noise rows of the modes, which stand in
-signoff/pending with their best figures and three recorded attempts each. The figures below are
-copied from the tables that `signoff run` wrote (build/signoff/kirdarkcancel/spec/table.md and
-build/signoff/core/spec/table.md) when `.ci/run` ran on a clean clone of revision b7238b8 on
-2026-12-23, with an empty HOME. That CI run took 21 minutes 25 seconds on 8 cores and exited 0. The full datasheet, with
+The configurations of the drawn core and of the drawn bias end **SIGNOFF PASS**, and the models
+configuration ends **SIGNOFF OPEN**: every row is met except the two own noise rows of the modes,
+which stand in signoff/pending with their best figures and three recorded attempts each. The
+figures below are copied from the tables that `signoff run` wrote (build/signoff/kirdarkcancel,
+build/signoff/core and build/signoff/bias, each under spec/table.md) when `.ci/run` ran on a
+clean clone of revision 3cdea46 on 2026-12-23, with an empty HOME. That CI run took 21 minutes 45 seconds on 8
+cores and exited 0. The full datasheet, with
 every row at each corner, the modes, the model's parameters, power, noise and area, is
 [doc/datasheet.rst](doc/datasheet.rst). Its tables were written by scripts/datasheet_tables.tcl
 from the same run.
 
 The core is drawn. Every bench that instantiates it simulates Magic's extraction of that layout,
-with the other blocks as xschem schematics carrying estimated wire loads. The benches that open
+with the other blocks as xschem schematics carrying estimated wire loads. The bias is drawn too
+and signed off alone on its extraction, but the models configuration still simulates its
+schematic, because on the extraction the wake took 5.4 us at typical; signoff/pending holds that
+item. The benches that open
 a loop inside the core (stab_in, stab_mem, stab_sample, noise), offset and startup run on
 schematics only. Note that `signoff` prints "met on the schematic" for every row of the models
 configuration, because some blocks stay schematic there. Only the core's own configuration
@@ -43,22 +47,23 @@ labels its row extracted. Rows with mismatch ran 10 fixed-seed samples.
 
 | Row | Limit | Worst | Unit | Where | Netlist of the core | Status |
 |---|---|---|---|---|---|---|
-| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 30.6 | nA | fast, 10 samples | extracted | met |
-| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.00095 | % | slow | extracted | met |
-| Wake from the enable edge, 0.5% of final, 10 uA tracked | at most 5 | 2.91 | us | slow | extracted | met |
-| Read-phase settling to 0.5% of the step (both configurations) | at most 2 | 1.26 | us | slow | extracted | met |
+| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 27.0 | nA | fast, 10 samples | extracted | met |
+| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.0011 | % | slow | extracted | met |
+| Wake from the enable edge, 0.5% of final, 10 uA tracked | at most 5 | 2.89 | us | slow | extracted | met |
+| Read-phase settling to 0.5% of the step (both configurations) | at most 2 | 1.25 | us | slow | extracted | met |
 | Input node movement over 0 to 30 uA | at most 20 | 1.03 | mV | slow | extracted | met |
-| Active power from both supplies | at most 1.4 | 0.725 | mW | tt | extracted | met |
-| Power-down current from both supplies | at most 1 | 0.759 | uA | fast | extracted | met |
-| Input-referred noise of `out` - `vref`, .noise plus sampled kT/C (stretch) | at most 15 | 7.27 | nA | fast | schematic | met |
-| Hold droop over 100 us at 85 C (stretch) | at most 50 | 1.01 | nA | fast | extracted | met |
+| Active power from both supplies | at most 1.4 | 0.721 | mW | tt | extracted | met |
+| Power-down current from both supplies | at most 1 | 0.758 | uA | fast | extracted | met |
+| Input-referred noise of `out` - `vref`, .noise of the read path and of `g` in SAMPLE, combined by device (stretch) | at most 15 | 9.55 | nA | fast | schematic | met |
+| Hold droop over 100 us at 85 C (stretch) | at most 50 | 0.936 | nA | fast | extracted | met |
 | One frame with the sequencer, read at typical | 9.7 to 10.3 | 9.86 | uA | tt | extracted | met |
 | One frame with the sequencer, read at every corner | 8.5 to 11.5 | 8.98 | uA | fast | extracted | met |
-| Transimpedance loop phase margin, loaded by the core | at least 60 | 74.4 | deg | fast | extracted | met |
+| Transimpedance loop phase margin, loaded by the core | at least 60 | 74.2 | deg | fast | extracted | met |
 | Input regulated-cascode loop phase margin | at least 60 | 66.3 | deg | fast | schematic | met |
 | Memory regulated-cascode loop phase margin | at least 60 | 86.1 | deg | fast | schematic | met |
 | Memory loop phase margin while sampling | at least 60 | 87.3 | deg | fast | schematic | met |
 | Bias start-up from the enable edge | at most 2 | 1.71 | us | slow | no core | met |
+| Bias start-up from the enable edge, on the extracted bias (bias configuration) | at most 2 | 1.73 | us | slow | extracted bias, no core | met |
 | Bias start-up on a 100 us supply ramp | at most 2 | 0 | us | every corner | no core | met |
 | Model against transistors on residual pedestal | at most 20 | 0.087 | nA | tt | model against extracted | met |
 | Sequencer bench with the model, failures (RTL and gates, both modes) | at most 0 | 0 | | tt | model | met |
@@ -69,50 +74,60 @@ labels its row extracted. Rows with mismatch ran 10 fixed-seed samples.
 | Least break-before-make gap (own row) | at least 1 | 1.69 | ns | tt | extracted | met |
 | Greatest break-before-make gap (own row) | at most 5 | 1.83 | ns | slow | extracted | met |
 | Time with S1 and S2 both closed, from vdd without vddd (own row) | at most 0 | 0 | ns | every corner | extracted | met |
-| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 15.4 | nA | fast | extracted | met |
-| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.552 | mV | slow | no core | met |
-| Track-mode intercept, nominal (own row) | at most 0.2 | 0.072 | uA | fast | extracted | met |
-| Track-mode intercept, worst of 10 samples (own row) | at most 1 | 0.718 | uA | tt (0.65 at slow, 0.77 at fast in the CI run of a11485d) | extracted | met |
+| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 13.9 | nA | fast | extracted | met |
+| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.360 | mV | fast | no core | met |
+| Track-mode intercept, nominal (own row) | at most 0.2 | 0.063 | uA | fast | extracted | met |
+| Track-mode intercept, worst of 10 samples (own row) | at most 1 | 0.766 | uA | tt (samples at tt only) | extracted | met |
 | `out` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.000001 | V | fast | extracted | met |
 | `vref` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.0000001 | V | fast | extracted | met |
-| Wake after 2 ms of SLEEP (own row) | at most 5 | 2.51 | us | slow | extracted | met |
-| Wake from the filter nodes at 0 V, at vdd and near their operating value (own row) | at most 3 | 2.91 | us | slow, filters at vdd | extracted | met |
-| Pedestal change for a 100 mV vdd step mid-HOLD (own row) | at most 10 | 8.44 | nA | tt | extracted | met |
-| Pedestal after the 63-cycle hold, 10 samples (own row) | at most 200 | 30.3 | nA | fast | extracted | met |
-| Noise of `out` - `vref` at fast (own row) | at most 6 | 7.27 | nA | fast | schematic | **pending** |
-| Bias share of the noise power of `out` - `vref` (own row) | at most 25 | 73.7 | % | slow | schematic | **pending** |
-| Power-down current from `vdd` alone (own row) | at most 0.05 | 0.007 | uA | fast | extracted | met |
-| Power-down current with the modes' logic (own row) | at most 0.91 | 0.759 | uA | fast | extracted | met |
-| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.705 | nA | fast | model against extracted | met |
-| Model against transistors, 50 us hold (own row) | at most 20 | 0.206 | nA | fast | model against extracted | met |
-| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.272 | nA | fast | model against extracted | met |
+| Wake after 2 ms of SLEEP (own row) | at most 5 | 2.37 | us | slow | extracted | met |
+| Wake from the filter nodes at 0 V, at vdd and near their operating value (own row) | at most 3 | 2.90 | us | slow, filters at vdd | extracted | met |
+| Pedestal change for a 100 mV vdd step 0.1 us after the HOLD edge, mid-HOLD, or 1 or 0.5 us before the read, both signs (own row) | at most 10 | 9.69 | nA | fast (2.0 at tt, 2.9 at slow) | extracted | met |
+| Pedestal after the 63-cycle hold, 10 samples (own row) | at most 200 | 26.7 | nA | fast | extracted | met |
+| Noise of `out` - `vref` at fast, combined estimate (own row) | at most 6 | 9.55 | nA | fast | schematic | **pending** |
+| Bias share of the combined noise power of `out` - `vref` (own row) | at most 25 | 60.5 | % | fast | schematic | **pending** |
+| Power-down current from `vdd` alone (own row) | at most 0.05 | 0.005 | uA | fast | extracted | met |
+| Power-down current with the modes' logic (own row) | at most 0.91 | 0.758 | uA | fast | extracted | met |
+| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.675 | nA | fast | model against extracted | met |
+| Model against transistors, 50 us hold (own row) | at most 20 | 0.208 | nA | fast | model against extracted | met |
+| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.271 | nA | fast | model against extracted | met |
 | Model's transimpedance from the tia block run (own row) | 42.5 to 57.5 | 44.9 | kOhm | fast | no core | met |
-| Model against transistors, 10 uA read in track mode (own row) | at most 20 | 0.193 | nA | fast | model against extracted | met |
-| Model against transistors, 63-cycle hold at 85 C (own row) | at most 20 | 1.98 | nA | slow | model against extracted | met |
+| Model against transistors, 10 uA read in track mode (own row) | at most 20 | 0.191 | nA | fast | model against extracted | met |
+| Model against transistors, 63-cycle hold at 85 C (own row) | at most 20 | 1.77 | nA | slow | model against extracted | met |
+| First frame's pedestal after a power-up with `en` high, 1 us `vdd` ramp (own row) | at most 50 | 13.7 | nA | fast | extracted | met |
+| Wake from `vdd` at 95% with `en` high (own row) | at most 5 | 2.89 | us | slow | extracted | met |
 
-The two noise rows are open after three attempts, each recorded with the rows: a ten times
-longer filter resistor, a larger beta-multiplier core, and low-gm mirror outputs on top of both.
-Each met 6 nA (the best reached 4.9 nA and a 32.5% share) but lost a row that the design meets
-today: a start-up row, wake from the filter states or the track intercept. doc/design_notes.rst
-explains why.
+The noise estimate now adds, device by device, the noise sampled onto `g` in SAMPLE to the read
+path's, with the correlation that a 20-cycle hold leaves (4 and 63 cycles are printed beside
+it). The sampled part lies mostly above 16 kHz, where the hold no longer cancels it, so the
+figure rose from 7.27 to 9.55 nA at fast. The two noise rows are open after three attempts,
+each recorded with the rows on the earlier estimate: a ten times longer filter resistor, a
+larger beta-multiplier core, and low-gm mirror outputs on top of both. Each met 6 nA there but
+lost a row that the design meets today: a start-up row, wake from the filter states or the
+track intercept. doc/design_notes.rst explains why.
+
+A 100 mV step of `vdd` at any of four moments of HOLD now moves the pedestal by at most 9.7 nA.
+The filter resistors' bodies sit on their capacitors' rails, `g` is the hold capacitor's bottom
+plate over a shielded plane with its wiring shielded, S0 is a PMOS alone, and `vref`'s filter is
+split between `vdd` and `vss`. With `en` already high when `vdd` rises, the wake timer now starts
+from `vdd`, so the first frame reads within 14 nA. doc/design_notes.rst has the steps.
 
 The transistor pedestal at nominal is only -12 to -15 nA, so a null model that predicts zero
 would also meet the 20 nA agreement row, and the 63-cycle hold cannot tell them apart either.
 The `model` bench prints what such a model misses by. The 10 uA read in a frame and the track
 read tell the two apart: the null model misses them by 140 to 1,140 nA and 194 to 1,196 nA.
 
-Four planted faults run in CI, and each is caught: the bias start-up slip (`bias_startup_ramp`),
-Rf drawn at half its length (`model_rt`, 22.5 to 27.0 kOhm over the corners), the HOLD count one
-cycle short (`logic_bench`, 2,440 failures) and the S1 gate via missing in the core's layout (LVS).
-A fifth, the Via2 missing from r1's lead in the bias's layout, is caught by LVS in
-`signoff run signoff/bias.toml`.
+Five planted faults run in CI, and each is caught: the bias start-up slip (`bias_startup_ramp`),
+Rf drawn at half its length (`model_rt`), the HOLD count one cycle short (`logic_bench`), the S1
+gate via missing in the core's layout (LVS in core.toml) and the Via2 missing from r1's lead in
+the bias's layout (LVS in bias.toml).
 
 The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
-(`signoff run signoff/core.toml`). It covers 15,523 um2 (141.7 x 109.6 um), and its extracted
-wiring adds 219 fF. The drawn bias passes the same checks in `signoff run signoff/bias.toml`
-(run locally on revision 1533f7d). It covers 25,908 um2 (138.9 x 186.6 um) with its six MIM
-capacitors over the resistors and the wake logic, its extracted wiring adds 1,679 fF, and on
-that extraction it starts within 1% in 1.33 us at typical, 1.73 us at slow and 1.03 us at fast.
+(`signoff run signoff/core.toml`). It covers 15,467 um2, and its extracted wiring adds 346 fF,
+more than before because `g` now couples to its `vdd` shields instead of the substrate. The drawn bias passes the same checks in `signoff run signoff/bias.toml`
+in the same CI run. It covers 27,139 um2 with its six MIM capacitors over the resistors and the
+wake logic, its extracted wiring adds 1,695 fF, and on that extraction it starts within 1% in
+1.73 us at slow.
 Both blocks pass the kit's antenna rules (`make antenna`). The op-amp with Rf and Cf and the
 phase driver are not drawn yet.
 The sequencer, placed and routed by the stock flow, has a 62.4 x 60.5 um core. Pedestal and
@@ -139,7 +154,7 @@ scripts/plot_frame.tcl:
 | vss | supply | 0 V | ground and substrate |
 | in | input | near 0.7 V | photodiode cathode; the photocurrent leaves this node |
 | out | output | vref to vref + 1.1 V; vss in SLEEP | vref + Rt times the signal current, into up to 5 pF |
-| vref | output | 1.35 V (slow) to 1.67 V (fast); vss in SLEEP | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.5 pF to vdd inside |
+| vref | output | 1.35 V (slow) to 1.67 V (fast), mean of the offset bench's samples; vss in SLEEP | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.2 pF to vdd and 0.3 pF to vss inside |
 | clk | input | vddd | 2 MHz clock, free-running |
 | rst_n | input | vddd | asynchronous reset, active low |
 | en | input | vddd | a rising edge starts a frame; frames follow back to back while it stays high |
@@ -196,7 +211,7 @@ Records too long for CI are make targets whose results are committed in doc/:
 | `make extracted` | pedestal and settling on the schematic core, beside the last sign-off run on the extracted core | doc/extracted.rst |
 | `make layout-picture` | pictures of build/layout/core.gds and build/layout/bias.gds | doc/core_layout.png, doc/bias_layout.png |
 | `make pedestal-sweep JOBS=3` | the pedestal against dark current, 0 to 10 uA, at each corner on nominal devices | doc/pedestal_sweep.rst, doc/pedestal_sweep.png |
-| `make datasheet` | the datasheet's tables and plots from the last sign-off run of both configurations | doc/datasheet_tables.rst and its plots |
+| `make datasheet` | the datasheet's tables and plots from the last sign-off run of the three configurations | doc/datasheet_tables.rst and its plots |
 | `make flow`, `make flow-picture` | the stock OpenROAD flow on the sequencer into build/flow, and a picture of the routed block | doc/sequencer_routed.png |
 
 Rows that are not met yet, and parts of the specification that are not built yet, are listed in
@@ -206,7 +221,7 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: bias (drawn wired, with its symbol), rgc_in, mem, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
+| xschem | leaf cells: bias and mem (drawn wired, with their symbols), rgc_in, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
 | spice | upper levels: core, tia, phases, afe and the top, kirdarkcancel |
 | layout | core.tcl and bias.tcl, the Magic scripts that draw the core and the bias, their shared helpers in draw.tcl, and extblock.py |
 | crossings | the configuration of the corner crossings, run outside CI |
