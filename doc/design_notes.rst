@@ -438,7 +438,8 @@ schematic.
   Metal1 ``vdd`` shield, which moved only 2 fF. Most of the rest came from the hold capacitor.
   Magic counts the top plate's TopMetal1 area as capacitance to the substrate, so ``g`` is now
   the bottom plate, over a Metal4 comb and inside a Metal5 ring, both on ``vdd``. S0 became a
-  PMOS alone, since ``g`` and ``vbp_track`` never come near ``vss``. Together these left 3.6 fF.
+  PMOS alone, since ``g`` and ``vbp_track`` never come near ``vss``. The phase driver still makes
+  ``s0``, which nothing uses now. Together these left 3.6 fF.
 - I_B0 moved by 0.74%/V because the NMOS cascode gate ``nc`` left ``mn2`` only 0.2 V of drain
   voltage, so the beta multiplier's current followed the cascode's small residue of the step.
   A longer ``mnd`` raises ``nc``: 6 um took the sensitivity to 0.40%/V and 10 um to 0.22%/V. But

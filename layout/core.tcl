@@ -220,8 +220,8 @@ foreach {inst top bottom} {ch vdd g cc gc vss cb bo vss cf ibn_in vss} {
 }
 
 # The hold capacitor's bottom plate is g, over a Metal4 vdd plane and inside a Metal5 vdd ring,
-# both tied to the top plate's line, so g sees no substrate. With g on the top plate the
-# extraction gives it about 7 fF to vss.
+# both tied to the top plate's line, so the capacitor adds almost nothing from g to the
+# substrate. With g on the top plate the extraction gives it about 7 fF to vss.
 lassign [bbox ch] x1 y1 x2 y2
 # plane as a comb of 12 um teeth, under Metal4's 30 um width limit without slits
 rect m4 [expr {$x1 - 4.0}] [expr {$y1 - 0.3}] [expr {$x2 + 2.5}] [expr {$y1 + 0.7}]
