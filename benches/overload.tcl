@@ -4,10 +4,9 @@ source [file join [file dirname [info script]] .. scripts measure.tcl]
 set data [measure::load [file join $::env(SIGNOFF_DIR) overload.dat]]
 
 # second frame: zero-signal read at the end of HOLD, then the 10 uA step for Rt
-set read [expr {[measure::at $data v(out) 22.9e-6] - [measure::at $data v(vref) 22.9e-6]}]
-set rt [measure::transimpedance $data 22.9e-6 26.9e-6]
-puts "pedestal_na = [expr {abs($read) / $rt * 1e9}]"
-puts "pedestal_signed_na = [expr {$read / $rt * 1e9}]"
+lassign [measure::read_current $data 22.9e-6 26.9e-6] pedestal rt
+puts "pedestal_na = [expr {abs($pedestal)}]"
+puts "pedestal_signed_na = $pedestal"
 puts "rt_kohm = [expr {$rt / 1e3}]"
 
 # first frame: its 30 uA sample read back in HOLD with 30 uA still in, and

@@ -6,11 +6,10 @@ set data [measure::load [file join $::env(SIGNOFF_DIR) pedestal.dat]]
 # the read is taken 0.1 us before the 10 us signal step, Rt 7.9 us after that step
 set read_end [expr {([llength $argv] > 0 ? [measure::number [lindex $argv 0] "read end"] : 18.0) * 1e-6}]
 set read_at [expr {$read_end - 0.1e-6}]
-set read [expr {[measure::at $data v(out) $read_at] - [measure::at $data v(vref) $read_at]}]
-set rt [measure::transimpedance $data $read_at [expr {$read_end + 7.9e-6}]]
+lassign [measure::read_current $data $read_at [expr {$read_end + 7.9e-6}]] pedestal rt
 
-puts "pedestal_na = [expr {abs($read) / $rt * 1e9}]"
-puts "pedestal_signed_na = [expr {$read / $rt * 1e9}]"
+puts "pedestal_na = [expr {abs($pedestal)}]"
+puts "pedestal_signed_na = $pedestal"
 puts "rt_kohm = [expr {$rt / 1e3}]"
 puts "x_sample_v = [measure::at $data v(xafe.xcore.x) 7.95e-6]"
 puts "g_sample_v = [measure::at $data v(xafe.xcore.g) 7.95e-6]"

@@ -5,11 +5,9 @@ set folder $::env(SIGNOFF_DIR)
 
 # frame: read 0.1 us before the 10 uA signal step at 18 us, Rt 7.9 us after it
 set frame [measure::load [file join $folder powerup_frame.dat]]
-set read_at 17.9e-6
-set read [expr {[measure::at $frame v(out) $read_at] - [measure::at $frame v(vref) $read_at]}]
-set rt [measure::transimpedance $frame $read_at 25.9e-6]
-puts "powerup_pedestal_na = [expr {abs($read) / $rt * 1e9}]"
-puts "powerup_pedestal_signed_na = [expr {$read / $rt * 1e9}]"
+lassign [measure::read_current $frame 17.9e-6 25.9e-6] pedestal rt
+puts "powerup_pedestal_na = [expr {abs($pedestal)}]"
+puts "powerup_pedestal_signed_na = $pedestal"
 
 # wake: WAKE held to the end, 10 uA from the start and 10 uA more at 18 us; the band is
 # 0.5% of the step that those 10 uA make

@@ -7,9 +7,7 @@ set moments {1 8.1e-6 2 13e-6 3 16.9e-6 4 17.4e-6}
 set read_at 17.9e-6
 
 proc pedestal_na {data} {
-    set read [expr {[measure::at $data v(out) $::read_at] - [measure::at $data v(vref) $::read_at]}]
-    set rt [measure::transimpedance $data $::read_at 25.9e-6]
-    return [expr {$read / $rt * 1e9}]
+    return [lindex [measure::read_current $data $::read_at 25.9e-6] 0]
 }
 
 set flat [measure::load [file join $::env(SIGNOFF_DIR) supply_step_flat.dat]]

@@ -432,6 +432,14 @@ proc measure::transimpedance {data before after} {
     return $rt
 }
 
+# Current read at the input: out - vref at read_at through Rt from the 10 uA step that
+# follows it at after; returns the signed reading in nA and Rt in Ohm
+proc measure::read_current {data read_at after} {
+    set read [expr {[at $data v(out) $read_at] - [at $data v(vref) $read_at]}]
+    set rt [transimpedance $data $read_at $after]
+    return [list [expr {$read / $rt * 1e9}] $rt]
+}
+
 # Worst of a set
 proc measure::worst_min {values} {
     return [tcl::mathfunc::min {*}[numbers $values worst_min]]

@@ -620,4 +620,28 @@ case transimpedance_small_step {
     expect_error "0.15 V step" {not plausible} {measure::transimpedance [step_wave rt_small 1.6 1.75] 1.9e-6 2.9e-6}
 }
 
+# Reading at the input: out 1 mV below vref at 1.9 us, then a 0.5 V step, is -20 nA at
+# 50 kOhm; 1 mV above, with 0.4 V, is +25 nA at 40 kOhm
+proc read_wave {name offset step} {
+    set low [expr {1.5 + $offset}]
+    set high [expr {$low + $step}]
+    measure::load [write_wave $name {time v(out) v(vref)} [list {0 1.0 1.5} {1e-6 1.0 1.5} [list 1.5e-6 $low 1.5] [list 2e-6 $low 1.5] [list 2.02e-6 $high 1.5] [list 3e-6 $high 1.5]]]
+}
+
+case read_current_below_vref {
+    lassign [measure::read_current [read_wave read_below -1e-3 0.5] 1.9e-6 2.9e-6] current rt
+    expect_relative "reading" $current -20.0 1e-9
+    expect_relative "Rt" $rt 50e3 1e-9
+}
+
+case read_current_above_vref {
+    lassign [measure::read_current [read_wave read_above 1e-3 0.4] 1.9e-6 2.9e-6] current rt
+    expect_relative "reading" $current 25.0 1e-9
+    expect_relative "Rt" $rt 40e3 1e-9
+}
+
+case read_current_no_step {
+    expect_error "no step" {not plausible} {measure::read_current [read_wave read_flat 1e-3 0] 1.9e-6 2.9e-6}
+}
+
 finish
