@@ -164,10 +164,14 @@ proc noise::read_spectra {file} {
     }
     check_grid $frequencies $file
 
-    # The device is the instance path between the element's letter and its
-    # name. Its total is the one vector that the names of its parts extend.
+    # Each spectrum is named onoise_<letter>.<instance path>.<element>, and an
+    # element's parts extend its name with _<part>. Under a path the elements
+    # are the names that extend no other name there. A device is its path where
+    # one element sits under it, as in a kit device's cell, and the path with
+    # the element where several do, as where an extraction puts resistors
+    # straight into a block.
     set spectrum ""
-    set vectors [dict create]
+    set paths [dict create]
     set column -1
     foreach name $names {
         incr column
@@ -178,38 +182,42 @@ proc noise::read_spectra {file} {
             set spectrum $column
             continue
         }
-        if {![regexp {^onoise_[a-z]+\.(.+)\.[^.]+$} $name -> device]} {
+        if {![regexp {^onoise_[a-z]+\.(.+)\.([^.]+)$} $name -> path element]} {
             error "$file: cannot read a device from \"$name\""
         }
-        dict lappend vectors $device [list $name $column]
+        dict lappend paths $path [list $element $column]
     }
     if {$spectrum eq ""} {
         error "$file: no onoise_spectrum"
     }
-    if {[dict size $vectors] == 0} {
+    if {[dict size $paths] == 0} {
         error "$file: no device spectra"
     }
     set devices [dict create]
-    dict for {device entries} $vectors {
-        set totals {}
+    dict for {path entries} $paths {
+        set elements {}
         foreach entry $entries {
-            set total [lindex $entry 0]
-            set covers 1
+            set name [lindex $entry 0]
+            set part 0
             foreach other $entries {
-                set name [lindex $other 0]
-                if {$name ne $total && [string first ${total}_ $name] != 0} {
-                    set covers 0
+                set root [lindex $other 0]
+                if {$root ne $name && [string first ${root}_ $name] == 0} {
+                    set part 1
                     break
                 }
             }
-            if {$covers} {
-                lappend totals $entry
+            if {!$part} {
+                lappend elements $entry
             }
         }
-        if {[llength $totals] != 1} {
-            error "$file: no single total among the [llength $entries] spectra of $device"
+        set distinct [lsort -unique [lmap entry $elements {lindex $entry 0}]]
+        if {[llength $distinct] != [llength $elements]} {
+            error "$file: no single total among the [llength $entries] spectra of $path"
         }
-        dict set devices $device [column $lines $stride $points [lindex $totals 0 1] $file]
+        foreach entry $elements {
+            set device [expr {[llength $elements] == 1 ? $path : "$path.[lindex $entry 0]"}]
+            dict set devices $device [column $lines $stride $points [lindex $entry 1] $file]
+        }
     }
     set total [column $lines $stride $points $spectrum $file]
 

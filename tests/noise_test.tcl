@@ -328,9 +328,26 @@ case noise_no_spectrum {
     expect_failure $folder {no onoise_spectrum} noise
 }
 
+# one element named twice under a path: neither is its total
 case noise_no_single_total {
-    set folder [noise_folder noise_no_single_total noise_known_sample.raw noise_two_elements_read.raw noise_known_read_single.raw]
-    expect_failure $folder {no single total among the 8 spectra of xloops.xbias.xmn1} noise
+    set folder [known_folder noise_no_single_total]
+    change_text $folder noise_read.raw "\tonoise_n.xloops.xbias.xr1.nr1_body thermal noise\t" "\tonoise_n.xloops.xbias.xr1.nr1\t"
+    expect_failure $folder {no single total among the 3 spectra of xloops.xbias.xr1} noise
+}
+
+# Two elements straight under one path, as an extraction puts resistors into a
+# block, are two devices: the known answer with mn1 and r1 moved up to the
+# bias's own path, where mn1 gives 52.05% and r1 9.59% of 7584578e-24 A^2
+case noise_elements_in_block {
+    set folder [known_folder noise_elements_in_block]
+    foreach file {noise_sample.raw noise_read.raw noise_read_single.raw} {
+        change_text $folder $file ".xloops.xbias.xmn1.nsg13_hv_nmos" ".xloops.xbias.nsg13_hv_nmos"
+        change_text $folder $file ".xloops.xbias.xr1.nr1" ".xloops.xbias.nr1"
+    }
+    set result [figures $folder noise]
+    expect_figure $result noise_na 2.754 0.001
+    expect_contributor $folder noise_contributors.txt 0 xloops.xbias.nsg13_hv_nmos 52.05
+    expect_contributor $folder noise_contributors.txt 2 xloops.xbias.nr1 9.59
 }
 
 case noise_unreadable_device {

@@ -150,6 +150,3 @@ write_case noise_short_sample.raw [raw_text {25e3 50e3 75e3} $sampled $sampled_s
 write_case noise_dropped_read.raw [raw_text $linear $read $read_scale 0 [expr {2e-12 * $read_scale}]]
 # the integrated plot in place of the spectra
 write_case noise_integrated_read.raw [raw_text $linear $read $read_scale 0 0.0 "Integrated Noise"]
-# two elements under one path, so that no single total covers them
-set doubled [list {*}$read [list xloops.xbias.xmn1 nsg13_hv_pmos [list flat 1]]]
-write_case noise_two_elements_read.raw [raw_text $linear $doubled $read_scale]
