@@ -15,10 +15,11 @@ wake_filter: wake as in the wake bench, with the bias filter nodes started at 0 
 vvdd vdd 0 pwl(0 0 0.2u {vdd})
 vvddd vddd 0 pwl(0 0 0.2u {vddd})
 
-* set on the capacitors themselves (cap_cmim has a series resistor inside); pbf's capacitor goes
-* to vdd, so its start is set as the voltage left after the ramp
-.ic v(xafe.xbias.xcfp.1)={pbf_start - vdd} v(xafe.xbias.pbf)={pbf_start - vdd}
-.ic v(xafe.xbias.xcfn.1)={nbf_start} v(xafe.xbias.nbf)={nbf_start}
+* held on the filter nodes through the operating point at t = 0, where every supply is still 0 V,
+* so each capacitor, with the series resistor inside cap_cmim, starts charged to it whatever the
+* netlist calls its instance; pbf's capacitor goes to vdd, so its start is set as the voltage
+* left after the ramp
+.ic v(xafe.xbias.pbf)={pbf_start - vdd} v(xafe.xbias.nbf)={nbf_start}
 
 vpwr_on pwr_on_in 0 pwl(0 0 0.3u 0 0.301u {vddd})
 vsample sample_in 0 0
@@ -35,7 +36,7 @@ cload out 0 5p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10n 24u uic
+tran 10n 24u
 wrdata wake.dat v(out) v(vref) v(in) v(xafe.xbias.pbf) v(xafe.xbias.nbf)
 .endc
 .end
