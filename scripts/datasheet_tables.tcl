@@ -100,13 +100,14 @@ proc datasheet::values {folder} {
 # What a run simulated for the core, from the cells that signoff wrote for it
 proc datasheet::core_netlist {cells} {
     set text [records::read_text $cells]
+    set drawn_bias [regexp -line {^\* bias, extracted by Magic\s*$} $text]
     if {[regexp -line {^\* core, extracted by Magic\s*$} $text]} {
-        return extracted
+        return [expr {$drawn_bias ? "extracted core and bias" : "extracted"}]
     }
     if {[regexp -line -nocase {^\.subckt\s+core\s} $text]} {
         return schematic
     }
-    if {[regexp -line {^\* bias, extracted by Magic\s*$} $text]} {
+    if {$drawn_bias} {
         return "extracted bias"
     }
     return "no core"
@@ -158,7 +159,7 @@ proc datasheet::source_of {root bench points} {
 }
 
 proc datasheet::core_words {found} {
-    return [join [lmap core $found {expr {$core eq "extracted" ? "extracted core" : $core eq "no core" ? "schematic, no core" : $core eq "extracted bias" ? "extracted bias, no core" : "schematic"}}] " and "]
+    return [join [lmap core $found {expr {$core eq "extracted" ? "extracted core" : $core eq "no core" ? "schematic, no core" : $core eq "extracted bias" ? "extracted bias, no core" : $core eq "extracted core and bias" ? $core : "schematic"}}] " and "]
 }
 
 # Verdict words of a row from the run's table.md, without the tool's netlist
@@ -642,9 +643,10 @@ proc datasheet::document {options} {
     append text "Rows of the specification\n~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
     append text "Each row is shown at the corners tt, slow and fast. Where a row runs mismatch samples the cell\n"
     append text "gives the worst sample, and a sigma row gives the sigma of its samples. A dash marks a corner\n"
-    append text "at which the row is not run. The netlist column says what was simulated for the core, read from\n"
-    append text "the cells of each run: the extracted core, the schematic, a bench with no core in it, or the\n"
-    append text "real-number model. Status is the verdict that the run wrote.\n\n"
+    append text "at which the row is not run. The netlist column says what was simulated for the core and the\n"
+    append text "bias, read from the cells of each run: the extracted core, with or without the extracted bias,\n"
+    append text "the schematic, a bench with no core in it, or the real-number model. Status is the verdict that\n"
+    append text "the run wrote.\n\n"
     append text [records::list_table {Row Limit Unit tt slow fast Netlist Status} $lines]
     append text "\n\n"
 

@@ -274,6 +274,19 @@ case schematic_core {
     expect_equal "mixed settling" [lindex [dict get $rows {Read-phase settling}] 5] "extracted core and schematic"
 }
 
+# a run with the drawn bias beside the drawn core names both
+case drawn_core_and_bias {
+    set folder [models_run drawn_core_and_bias]
+    foreach run [glob -directory [file join $folder spec settle] *] {
+        file copy -force [file join $cases cells_core_bias.spice] [file join $run cells.spice]
+    }
+    set rows [rows_by_first [lindex [tables_of $folder $core] 0]]
+    expect_equal settling [lindex [dict get $rows {Read-phase settling}] 5] "extracted core and bias"
+    file copy -force [file join $cases cells_extracted.spice] [file join $folder spec settle slow cells.spice]
+    set rows [rows_by_first [lindex [tables_of $folder $core] 0]]
+    expect_equal "mixed settling" [lindex [dict get $rows {Read-phase settling}] 5] "extracted core and bias and extracted core"
+}
+
 case missing_values_file {
     set folder [models_run no_values]
     file delete [file join $folder spec values.csv]
