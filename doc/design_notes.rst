@@ -328,7 +328,11 @@ Initial conditions on a cap_cmim
 
 ``.ic`` on the filter nodes had no effect in ``wake_filter``: the kit's cap_cmim has a 55 mOhm
 resistor before its capacitor, so the capacitor's own node started at zero and pulled the net
-back at once. The deck sets the capacitor's internal node as well.
+back at once. The deck first set the capacitor's internal node as well, but that node's name is
+the schematic's instance name, which the extracted bias does not keep. The deck now runs without
+``uic``: the operating point at t = 0, where every supply is still 0 V, holds the filter nodes at
+their ``.ic`` values and charges each capacitor to them through its resistor. At typical on the
+schematic the three starts give the same wake within 4 ns both ways.
 
 A lost operating point gave a false transimpedance
 --------------------------------------------------
@@ -472,12 +476,61 @@ units for ``mn2``, ``mnc2``, ``mp1``, ``mp2`` and their cascodes, ``kp1``, ``kn1
 output mirrors ``mo1`` and ``mo2`` as one, as the schematic does. Each mirror then has one
 finger width on both sides, and the bias alone reads ``vref`` within 3 mV of its schematic.
 
-The drawn bias is not yet in the channel
-----------------------------------------
+Wake logic beside the bias filters
+----------------------------------
 
-With the bias extracted in the channel's configuration, ``wake`` took 5.4 us at typical against
-2.35 us on its schematic (the locked row allows 5 us), and the power-up pedestal rose from 15 to
-27 nA. On the bias alone the extraction shows a slow tail that the schematic does not: over 5 to
-29 us after the enable edge ``vref`` falls by 1.9 mV and the I_B0 gate by 0.14 mV (0.3 and 0 mV on
-the schematic). The channel's configuration therefore still simulates the bias's schematic, and
-the item stands in signoff/pending until the cause is found.
+With the first drawn bias extracted in the channel's configuration, ``wake`` took 5.4 us at
+typical against 2.35 us on its schematic (the locked row allows 5 us), and the power-up
+pedestal rose from 15 to 27 nA. On the bias alone, from the enable edge at typical, ``vref`` fell
+by 1.78 mV between 5 and 29 us on the extraction against 0.29 mV on the schematic.
+
+The cause was wiring between the wake logic and the nodes that hold the bias. We found it by
+removing groups of coupling capacitors from the extracted netlist in scratch runs of the same
+deck: with the couplings of ``net19``, ``net17`` and ``net20`` gone the tail fell to 0.18 mV of
+the other sign, and with every coupling between the logic and the bias gone the extraction gave
+the schematic's figures.
+
+- ``net19``, the timer's inverter that drives ``byp``, ran beside ``pb`` for 16 um in the channel
+  of the switch row (1.24 fF). Its edge just before the bypass opened moved ``nd`` by 2.2 mV and
+  ``pd`` by 2.6 mV, and the filters kept what they held at that moment: ``nbf`` was 0.53 mV from
+  ``nd`` and relaxed with the filter's 3.4 us. ``vref`` sits I R2 (287 mV) below the replica's
+  diode, so it moves about five times as far as ``nbf``.
+- The spine of the timer node ``t`` ran beside ``pbf``'s for the bias's whole height (7.4 fF).
+  After the bypass opened, ``t`` still fell by 0.7 V, and ``pbf`` drifted 0.24 mV from ``pd``.
+
+The wake logic now has a row of its own, so its inner nets share no channel with the bias. In
+every channel the nets that swing after the bypass opens take their own lines, one empty line
+away from the others. A swinging spine and a spine of the bias keep two free columns between
+them. On the bias alone ``nbf`` is now 0.02 mV from ``nd`` 5 us after the edge, and ``vref``
+moves 0.09 mV from 5 to 29 us. In the channel at typical (``wake`` and ``powerup``, core and
+bias extracted, scratch runs before the CI run) wake takes 2.50 us and the power-up pedestal is
+17.3 nA. The extra row took the bias from 27,139 to 30,406 um2.
+
+Supply steps on the drawn bias
+------------------------------
+
+With the bias extracted in the channel, ``supply_step`` read 18.2 nA at typical against 2.0 nA
+on its schematic (scratch runs, core and bias extracted). Scratch runs of the step 1 us before
+the read on copies of the extracted netlist, each with a group of coupling capacitors removed,
+put 13 of the 16 nA on the two filter nodes, mostly on ``pbf``. ``pbf`` sets the Vsg of the
+output mirror that feeds ``ibn_in`` and so I_B0, and it had 12 fF to ``vss``, 0.24% of ``cfp``:
+after a step it lagged ``vdd`` by 0.3 mV and relaxed with the filter's 3.4 us. Most of it is the
+fringe of ``cfp``'s top plate, which Magic counts to the substrate whatever lies round it: one
+58.5 um cap_cmim alone extracts 8.3 fF from its top plate to the substrate, with or without a
+Metal5 ring round it. We changed three things, in turn:
+
+- ``cfp`` is turned over, ``pbf`` on its bottom plate, over a Metal4 ``vdd`` plane and inside a
+  Metal5 ``vdd`` ring, with the core's hold capacitor's shield from the shared drawing helpers.
+  The plane first shorted every spine that ran under the capacitor. The capacitor row is now
+  raised until ``cfp`` clears the resistors' channel, so its plane lies over the resistors
+  alone. 18.2 to 9.6 nA at typical.
+- ``pbf``'s spine runs between two ``vdd`` lines tied to every ``vdd`` track it crosses.
+  ``pbf`` to ``vss`` fell from 12.1 to 4.2 fF; 8.0 nA at typical, 5.9 at slow and 11.0 at fast.
+- At fast the steps 0.1 us after the HOLD edge and mid-HOLD read 9.9 and 10.1 nA, as on the
+  schematic bias. That part is I_B0's own supply sensitivity through ``mnd``, which we had left
+  at 4 um when a longer one lost the loop benches' operating point at slow. With the drawn bias
+  and 6 um, ``stab_in``, ``stab_mem`` and ``stab_tia`` at slow keep it, and ``supply_step``
+  reads 7.6, 5.9 and 9.7 nA at typical, slow and fast, where the step 1 us before the read is
+  now the worst at every corner.
+
+The raised row and the plane took the bias to 35,186 um2.

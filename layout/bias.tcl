@@ -16,15 +16,16 @@ array set fet {
     mpc2 {p 8    1    2 pb        pc        net2}
     mp3  {p 4    2    1 net5      pb        vdd}
     mpc3 {p 4    1    1 nc        pc        net5}
-    mnd  {n 1    4    1 nc        nc        vss}
+    mnd  {n 1    6    1 nc        nc        vss}
     mn4  {n 2    2    1 pc        nb        vss}
     mpd  {p 1    6    1 pc        pc        vdd}
-    ms1  {p 0.3  60   1 st        pwr_b     vdd}
+    ms1  {p 0.3  60   1 vdd       pwr_b     st}
     ms2  {n 1    1    1 st        nb        vss}
     ms3  {n 1    0.5  1 pb        st        nb}
     ms5  {n 1    0.5  1 pc        st        nb}
     ms6  {n 1    0.5  1 pb        st        nc}
     ms4  {n 1    0.5  1 st        pwr_b     vss}
+    mcs  {n 16   4    4 st        pwr       st}
     mq1  {n 1    0.5  1 nb        pwr_b     vss}
     mq2  {n 1    0.5  1 nc        pwr_b     vss}
     mq3  {p 1    0.5  1 pb        pwr       vdd}
@@ -99,9 +100,10 @@ array set resistor {
     r2  {0.5 115  4  vg    vref vdd}
 }
 
-# MIM capacitors: side (um), top plate, bottom plate
+# MIM capacitors: side (um), top plate, bottom plate. pbf sets the output mirrors' Vsg and must
+# follow vdd through a supply step, so it is cfp's bottom plate over a shielded plane.
 array set capacitor {
-    cfp {58.5 pbf  vdd}
+    cfp {58.5 vdd  pbf}
     cfn {58.5 nbf  vss}
     ct  {45   t    vdd}
     cv  {28.6 vref vdd}
@@ -109,13 +111,30 @@ array set capacitor {
     cr  {10   gr   vss}
 }
 
-# device rows from the bottom, PMOS island then NMOS; the k-th use of a name draws its k-th unit
+# device rows from the bottom, PMOS island then NMOS; the k-th use of a name draws its k-th unit.
+# The start-up pull-up ms1 sits next to ms2 to ms6, drawn with st on its right-hand terminal: its
+# 0.3/60 um charges st, and a long st line delayed every wake by 0.2 us at slow.
 set rows {
     {{mo1 mo2 moc1 moc2 mo3 moc3 mr1 mrc mrc mra mra mrs mr2} {mo4 moc4 mo5 mo5 moc5 moc5 mo6 moc6 mrl mpk}}
-    {{ms1 mq3 mq4 mq5 mq7} {dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 ms2 ms3 ms5 ms6 ms4 mq1 mq2 mq6}}
+    {{mq3 mq4 mq5 mq7 ms1} {ms2 ms3 ms5 ms6 ms4 dn mn2 mn2 mn1 mn2 mn2 dn mnc2 mnc2 mn4 mq1 mq2 mq6}}
     {{dp mp1 mp2 mp3 mp2 mp1 dp dpc mpc1 mpc2 mpc3 mpc2 mpc1 dpc mpd} {mfn mfn mfn mfn2 mfn2 mfn2 mfn mfn mfn mfn2 mfn2 mfn2 mfc2 mfc2 mfc2 mfc2 mfc2 mfc2 mnd}}
     {{mfp1 mfp1 mfp1 mfp1 mfp1 mfp1 mfc1 mfc1 mfc1 mfc1 mfc1 mfc1 mfp mfp mfp mfp mfp mfp kp1 kp1 kp1 kp1 kp1} {kn1 kn1 kt1 kt1}}
-    {{bp bpd kp2 kp3 mtu mah mbh map1 map2 maj mbp1 mbp2 mbj} {bn bnd kn2 kn3 mal mbl man1 man2 mai mbn1 mbn2 mbi}}
+    {{bp bpd kp2 kp3} {bn bnd kn2 kn3}}
+    {{mtu mah mbh map1 map2 maj mbp1 mbp2 mbj} {mal mbl man1 man2 mai mbn1 mbn2 mbi mcs mcs mcs mcs}}
+}
+
+# Nets that swing rail to rail after the bypass opens, and the nets that hold the bias
+# through the filters' 3.4 us: no line of one runs beside a line of the other. The wake logic
+# has its own row, so its inner nets share no channel with the bias.
+set noisy {t net17 net18 net19 net20 byp byp_b boost boost_b pwr pwr_b}
+set quiet {pb nb pc nc pd nd pbf nbf vref vg gr dr vbp_track st net4 ibn_in ibn_amp ibn_mem ibp_in}
+
+proc class {net} {
+    global noisy quiet
+    if {$net in $noisy} {
+        return noisy
+    }
+    return [expr {$net in $quiet ? "quiet" : "other"}]
 }
 
 # resistors in a row above the devices, their ends led down to a channel
@@ -315,16 +334,45 @@ proc draw_resistor {name y channel} {
 }
 
 # Metal4 spines, one column each: a spine joins every track of its net, takes a port down
-# to the bottom edge and reaches up to a capacitor plate
-set columns {}
-proc column {x} {
+# to the bottom edge and reaches up to a capacitor plate. A noisy and a quiet spine keep two
+# free columns between them.
+array set columns {}
+proc column {x net} {
     global columns pitch
+    set own [class $net]
     set column [expr {int(ceil($x / $pitch - 1e-9))}]
-    while {$column in $columns} {
+    while {1} {
+        set free [expr {![info exists columns($column)]}]
+        for {set k -2} {$free && $k <= 2} {incr k} {
+            set near [expr {$column + $k}]
+            if {[info exists columns($near)] && [lsort [list $own $columns($near)]] eq {noisy quiet}} {
+                set free 0
+            }
+        }
+        if {$free} {
+            break
+        }
         incr column
     }
-    lappend columns $column
+    set columns($column) $own
     return [expr {$column * $pitch}]
+}
+
+# The most sensitive spine runs between two vdd lines, one column away on each side, from its
+# lowest track to the plane under its capacitor, tied to every vdd track they cross: its
+# fringe then ends on vdd, not on the substrate.
+set guarded {pbf}
+set guards {}
+proc guard {net x} {
+    global columns pitch guards
+    set column [expr {int(round($x / $pitch))}]
+    foreach side {-1 1} {
+        if {[info exists columns([expr {$column + $side}])]} {
+            error "the guard of $net at $x um finds its column taken"
+        }
+        set columns([expr {$column + $side}]) other
+    }
+    lappend guards [list $net $x]
 }
 
 # a plate taken down to its spine at x: the top plate through TopVia1 onto a Metal5 island
@@ -341,13 +389,33 @@ proc plate {x y kind} {
 }
 
 # Tracks of a channel share a line where their spans are 1.6 um apart, left edge first; every
-# stub comes from one side, so no order between lines is needed. Returns the number of lines.
+# stub comes from one side, so no order between lines is needed. Noisy nets take lines of
+# their own after the others, one empty line apart. Returns the number of lines.
 proc pack {channel} {
     global span line
     set keys [lsort -command {apply {{a b} {
         global span
         expr {[lindex $span($a) 0] < [lindex $span($b) 0] ? -1 : 1}
     }}} [array names span *@$channel]]
+    set calm {}
+    set loud {}
+    foreach key $keys {
+        if {[class [lindex [split $key @] 0]] eq "noisy"} {
+            lappend loud $key
+        } else {
+            lappend calm $key
+        }
+    }
+    set lines [pack_lines $calm 0]
+    if {[llength $loud]} {
+        set lines [pack_lines $loud [expr {$lines ? $lines + 1 : 0}]]
+    }
+    return $lines
+}
+
+# first-fit lines for keys sorted by left edge, numbered from first; returns the next free line
+proc pack_lines {keys first} {
+    global span line
     set ends {}
     foreach key $keys {
         lassign $span($key) x1 x2
@@ -363,8 +431,9 @@ proc pack {channel} {
             set line($key) [llength $ends]
             lappend ends $x2
         }
+        incr line($key) $first
     }
-    return [llength $ends]
+    return [expr {$first + [llength $ends]}]
 }
 
 proc lay_tracks {channel y} {
@@ -411,8 +480,12 @@ foreach names $capacitor_rows {
     foreach name $names {
         lassign $capacitor($name) side top bottom
         lassign [mim $name $x $yapart $side $side] x1 - x2
-        set xtop [column [expr {$x1 + 3.0}]]
-        lappend plates [list $name $top $xtop top] [list $name $bottom [column [expr {$xtop + 2.2}]] bottom]
+        set xtop [column [expr {$x1 + 3.0}] $top]
+        set xbottom [column [expr {$xtop + 2.2}] $bottom]
+        lappend plates [list $name $top $xtop top] [list $name $bottom $xbottom bottom]
+        if {$bottom in $guarded} {
+            guard $bottom $xbottom
+        }
         set x [expr {$x2 + 3.0}]
     }
     set yapart [expr {$yapart + 1000.0}]
@@ -436,7 +509,7 @@ foreach net [lsort [array names keys]] {
     foreach key $keys($net) {
         lappend xs {*}$ends($key)
     }
-    lappend spines [list $net [column [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]]
+    lappend spines [list $net [column [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}] $net]]
 }
 foreach spine $spines {
     lassign $spine net x
@@ -472,9 +545,22 @@ foreach name $resistors {
     set top_edge [expr {max($top_edge, [lindex [bbox $name] 3])}]
 }
 
-# capacitors hung from the top edge, row under row
+# Capacitors hung from the top edge, row under row. A row with a shielded capacitor is raised
+# until that capacitor clears the resistors' channel, so that its Metal4 plane lies over the
+# resistors alone, where no spine runs.
+proc shielded {name} {
+    global capacitor
+    return [expr {[class [lindex $capacitor($name) 2]] eq "quiet"}]
+}
+set cap_floor [expr {$y + 2.0}]
 set ytop $top_edge
 foreach names $capacitor_rows {
+    foreach name $names {
+        if {[shielded $name]} {
+            lassign [bbox $name] x1 y1 x2 y2
+            set ytop [expr {max($ytop, $cap_floor + $y2 - $y1)}]
+        }
+    }
     set ynext $ytop
     foreach name $names {
         lassign [bbox $name] x1 y1 x2 y2
@@ -487,6 +573,13 @@ set reach_up {}
 foreach plate $plates {
     lassign $plate name net x kind
     lappend reach_up [plate $x [lindex [bbox $name] 1] $kind]
+}
+foreach name [array names capacitor] {
+    if {[shielded $name]} {
+        set top [lsearch -inline -index 0 [lsearch -all -inline -index 3 $plates top] $name]
+        set bottom [lsearch -inline -index 0 [lsearch -all -inline -index 3 $plates bottom] $name]
+        shield_bottom_plate $name [lindex $top 2] [lindex $bottom 2]
+    }
 }
 
 select top cell
@@ -514,6 +607,22 @@ foreach spine $spines {
         lappend labelled $net
     }
     vwire m4 $x $low [lindex $ys end]
+    set reach($net) [list $low [lindex $ys end]]
+}
+foreach entry $guards {
+    lassign $entry net x
+    lassign $reach($net) low high
+    set high [expr {$high + 0.7}]
+    foreach xg [list [expr {$x - $pitch}] [expr {$x + $pitch}]] {
+        foreach key [array names tracks vdd@*] {
+            lassign $tracks($key) ytrack xs
+            set xs [lsort -real $xs]
+            if {$ytrack > $low && $ytrack < $high && $xg > [lindex $xs 0] && $xg < [lindex $xs end]} {
+                via $xg $ytrack 3 4
+            }
+        }
+        vwire m4 $xg $low $high
+    }
 }
 
 draw_tracks {}

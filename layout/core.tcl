@@ -219,21 +219,10 @@ foreach {inst top bottom} {ch vdd g cc gc vss cb bo vss cf ibn_in vss} {
     set x [expr {$x2 + 3.0}]
 }
 
-# The hold capacitor's bottom plate is g, over a Metal4 vdd plane and inside a Metal5 vdd ring,
-# both tied to the top plate's line, so the capacitor adds almost nothing from g to the
-# substrate. With g on the top plate the extraction gives it about 7 fF to vss.
-lassign [bbox ch] x1 y1 x2 y2
-# plane as a comb of 12 um teeth, under Metal4's 30 um width limit without slits
-rect m4 [expr {$x1 - 4.0}] [expr {$y1 - 0.3}] [expr {$x2 + 2.5}] [expr {$y1 + 0.7}]
-for {set left [expr {$x1 - 4.0}]} {$left < $x2 + 2.5} {set left [expr {$left + 12.6}]} {
-    rect m4 $left [expr {$y1 - 0.3}] [expr {min($left + 12.0, $x2 + 2.5)}] [expr {$y2 + 4.0}]
-}
-vwire m4 [expr {$x1 + 3.0}] [expr {$y1 - 1.8}] [expr {$y1 - 0.3}]
-rect m5 [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x1 - 0.6}] [expr {$y2 + 2.0}]
-rect m5 [expr {$x2 + 0.6}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
-rect m5 [expr {$x1 - 2.0}] [expr {$y2 + 0.6}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
-rect m5 [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x1 - 0.3}] [expr {$y1 - 0.6}]
-rect m5 [expr {$x1 + 1.9}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y1 - 0.6}]
+# The hold capacitor's bottom plate is g, shielded: with g on the top plate the extraction
+# gives it about 7 fF to vss
+lassign [bbox ch] x1
+shield_bottom_plate ch [expr {$x1 + 3.0}] [expr {$x1 + 0.8}]
 
 # tracks span their stubs; every port and probed net labelled on its track
 draw_tracks

@@ -202,6 +202,25 @@ proc draw_tracks {{labelled *}} {
     }
 }
 
+# A capacitor whose bottom plate holds a quiet node: a Metal4 plane under it and a Metal5 ring
+# round it, both tied to the top plate's line at xtop, so the bottom plate couples almost
+# nothing to the substrate. Magic counts a top plate's TopMetal1 area to the substrate, so the
+# quiet node goes on the bottom plate. The plane is a comb of 12 um teeth, under Metal4's
+# 30 um width limit without slits; the ring opens round the bottom plate's lead at xbottom.
+proc shield_bottom_plate {inst xtop xbottom} {
+    lassign [bbox $inst] x1 y1 x2 y2
+    rect m4 [expr {$x1 - 4.0}] [expr {$y1 - 0.3}] [expr {$x2 + 2.5}] [expr {$y1 + 0.7}]
+    for {set left [expr {$x1 - 4.0}]} {$left < $x2 + 2.5} {set left [expr {$left + 12.6}]} {
+        rect m4 $left [expr {$y1 - 0.3}] [expr {min($left + 12.0, $x2 + 2.5)}] [expr {$y2 + 4.0}]
+    }
+    vwire m4 $xtop [expr {$y1 - 1.8}] [expr {$y1 - 0.3}]
+    rect m5 [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$x1 - 0.6}] [expr {$y2 + 2.0}]
+    rect m5 [expr {$x2 + 0.6}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
+    rect m5 [expr {$x1 - 2.0}] [expr {$y2 + 0.6}] [expr {$x2 + 2.0}] [expr {$y2 + 2.0}]
+    rect m5 [expr {$x1 - 2.0}] [expr {$y1 - 2.0}] [expr {$xbottom - 1.1}] [expr {$y1 - 0.6}]
+    rect m5 [expr {$xbottom + 1.1}] [expr {$y1 - 2.0}] [expr {$x2 + 2.0}] [expr {$y1 - 0.6}]
+}
+
 proc write_layout {gds} {
     select top cell
     file mkdir [file dirname $gds]

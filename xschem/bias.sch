@@ -49,10 +49,10 @@ T {half current for
 the cascode bias} 1695 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -260 0 0 {name=mpc3 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {matches xmpc1 drain} 1695 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {weak diode, nc about Vgs + 0.25 V;
-longer gives mn2 more room but
-loses the operating point at slow} 1545 90 0 1 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1640 100 0 1 {name=mnd l=6u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {weak diode, 6 um long: nc leaves
+mn2 room, so I_B0 follows a vdd
+step less} 1545 90 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 740 100 0 1 {name=mn4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {half current for pc} 800 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -380 0 0 {name=mpd l=6u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -69,6 +69,19 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 480 -160 0 0 {name=ms5 l=0.5u w=1u ng=1 m=1 model
 T {pulls pc down at start-up} 575 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 -20 0 0 {name=ms6 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {lifts nc at start-up} 575 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 -240 0 0 {name=mcs l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {gate capacitor from pwr:
+lifts st at the enable
+edge, whatever st's wiring} 250 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 -240 0 0 {name=l_mcs_g sig_type=std_logic lab=pwr}
+C {lab_pin.sym} 380 -240 0 1 {name=l_mcs_b sig_type=std_logic lab=vss}
+N 320 -240 340 -240 {lab=pwr}
+N 380 -290 380 -270 {lab=st}
+N 380 -290 400 -290 {lab=st}
+N 400 -290 400 -190 {lab=st}
+N 380 -190 400 -190 {lab=st}
+N 380 -210 380 -190 {lab=st}
+N 400 -190 400 -160 {lab=st}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=ms4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {holds st low in power-down} 295 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -640 100 0 0 {name=mq1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -103,9 +116,12 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 3000 -380 0 0 {name=mq7 l=0.5u w=1u ng=1 m=1 mode
 T {power-down pull, small} 3095 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3150 -200 3 0 {name=rfp w=0.5u l=960u model=rppd body=vdd spiceprefix=X b=0 m=1}
 T {0.5 x 960 um, about 0.5 MOhm} 3120 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3460 -320 2 0 {name=cfp model=cap_cmim w=58.5u l=58.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3460 -320 0 0 {name=cfp model=cap_cmim w=58.5u l=58.5u m=1 spiceprefix=X}
 T {58.5 um square, 5
-pF, 64 kHz corner} 3475 -330 0 0 0.2 0.2 {}
+pF, 64 kHz corner;
+pbf on the bottom
+plate, shielded
+in the layout} 3475 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2400 20 3 0 {name=rfn w=0.5u l=960u model=rppd body=vss spiceprefix=X b=0 m=1}
 T {0.5 x 960 um, about 0.5 MOhm} 2370 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2520 100 0 0 {name=cfn model=cap_cmim w=58.5u l=58.5u m=1 spiceprefix=X}
@@ -349,7 +365,8 @@ N 500 -20 520 -20 {lab=vss}
 N 420 -300 420 -160 {lab=st}
 N 420 -160 420 -20 {lab=st}
 N 220 -160 300 -160 {lab=st}
-N 300 -160 420 -160 {lab=st}
+N 300 -160 400 -160 {lab=st}
+N 400 -160 420 -160 {lab=st}
 N 220 -380 240 -380 {lab=vdd}
 N 240 -425 240 -380 {lab=vdd}
 N 220 -425 240 -425 {lab=vdd}
