@@ -534,3 +534,30 @@ Metal5 ring round it. We changed three things, in turn:
   now the worst at every corner.
 
 The raised row and the plane took the bias to 35,186 um2.
+
+Start-up on the drawn bias
+--------------------------
+
+On the drawn bias ``wake_filter`` with the filters started at ``vdd`` took 3.09 us at slow against
+2.87 us on the schematic (the row allows 3 us), and every wake was about 0.2 us late. The beta
+multiplier started late. On the schematic the start-up node ``st`` rose 0.8 V within 20 ns of the
+enable edge, mostly from the channel charge of ``ms1`` (0.3/60 um) as its gate fell, since ``st``
+carried almost nothing else. The drawn ``st`` ran 75 um from ``ms1``'s far terminal to ``ms2`` to
+``ms6`` and carried 18 fF, so it rose 50 ns later, and the extracted wiring of ``pb`` and ``nb``
+slowed the loop after it. In scratch runs with groups of coupling capacitors removed, those of
+``pb`` and ``nb`` cost 0.09 us, those of ``nc``, ``st`` and the kick gates 0.06 us.
+
+- ``ms1`` moved beside the start-up devices with ``st`` on its near terminal (11 fF): 3.01 us.
+- ``ms3``, ``ms5`` and ``ms6`` at 2 um instead of 1 um: 3.02 us, so we kept 1 um.
+- A wider ``mah`` ends the boost earlier: 2.54 us from 0 V but 3.06 us from ``vdd``, so we kept it.
+- A gate capacitor ``mcs`` (NMOS 16/4 um, gate on ``pwr``, source and drain on ``st``) now lifts
+  ``st`` at the enable edge whatever its wiring, so the start no longer rests on ``ms1``'s channel
+  charge. ``ms2`` pulls ``st`` back down as soon as ``nb`` rises, and in HOLD a supply step only
+  nudges ``st`` below the start-up devices' threshold. 2.87 us (a scratch run before the CI run),
+  and 8u/4u gave 2.90 us, 4u/4u 2.94 us.
+
+The planted start-up bug had put ``ms1``'s gate on ``pwr``. With ``mcs`` the bias starts without
+``ms1``, and since the channel now simulates the extracted bias, a patch of the schematic alone no
+longer reaches its benches. The planted bug now puts the sense ``ms2``'s gate on ``pwr`` in the
+schematic and the layout alike, which holds ``st`` low, and the bias never starts (a scratch run
+at typical read 20 us from the enable edge and 24 us on the ramp, the lengths of their windows).

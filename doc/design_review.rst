@@ -101,7 +101,7 @@ the run that covers it. No limit of the specification was eased.
    * - 11
      - Fault reruns and 2-core CI were under-counted.
      - low
-     - Faults aim at short benches (``startup`` for the start-up slip).
+     - Faults aim at short benches (``startup`` for the start-up sense slip).
      - CI prints the time of every run.
    * - 12
      - ``sample`` and ``hold`` change together at the end of SAMPLE through separate level
@@ -296,7 +296,9 @@ the run that covers it. No limit of the specification was eased.
        capacitor's bottom plate over a ``vdd`` plane and ring, its wiring is shielded, and S0 is a
        PMOS alone, which leaves 3.6 fF to ``vss`` in the extraction. ``vref``'s filter is split
        between ``vdd`` and ``vss``, so ``vref`` and ``out`` move together after a fast step. S1 is
-       unchanged.
+       unchanged. In the drawn bias ``pbf`` is ``cfp``'s bottom plate over a ``vdd`` plane and
+       between ``vdd`` guard lines, and ``mnd`` is 6 um long, so ``mn2`` has more drain voltage
+       and I_B0 follows a supply step less.
      - ``supply_step`` at every corner with steps 0.1 us after the HOLD edge, mid-HOLD, and 1 and
        0.5 us before the read, both signs (row ``supply_step``, the worst of the eight).
    * - 32
