@@ -89,12 +89,19 @@ check: netlist
 # the README's test command
 test: check antenna signoff
 
-# every configuration, whole; a failing one does not stop the others
+# every configuration, whole and side by side, since the channel's run sets CI's time and the
+# drawn leaves' own runs are short; each log is printed whole once its run ends, and a failing
+# run does not stop the others
 signoff: netlist
-	@status=0; \
+	@mkdir -p build/signoff-logs; status=0; runs=""; \
 	for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		signoff run $$config || status=1; \
+		log=build/signoff-logs/$$(basename $$config .toml).log; \
+		signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$config"; \
+	done; \
+	for run in $$runs; do \
+		wait $${run%%:*} || status=1; \
+		echo "== signoff run $${run#*:}"; \
+		cat build/signoff-logs/$$(basename $${run#*:} .toml).log; \
 	done; \
 	exit $$status
 

@@ -38,6 +38,10 @@ vgset gset 0 2
 rgset_v gset g_v 1e9 noisy=0
 rgset_i gset g_i 1e9 noisy=0
 
+* a 1 TOhm shunt on every node: without it the operating point at 10 uA fails at typical on the
+* extracted bias's long resistor chains, and the figures move by under 0.01 degree
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_singlescale
