@@ -340,7 +340,7 @@ whole photocurrent, dark current included, from 0 to 25 uA (it clips above about
 slow). In WAKE the memory transistor works as a static mirror of its replica, so its mismatch
 no longer cancels. The ``track`` bench reads 0, 10 and 20 uA, takes Rt from its own slope and
 refers the intercept to the input. In the |run| the intercept is 0.03 to 0.06 uA on nominal
-devices, and the worst of 10 mismatch samples at tt is 0.77 uA. The clean-clone CI run of
+devices, and the worst of 10 mismatch samples at tt is 0.50 uA. The clean-clone CI run of
 revision a11485d also ran the samples at slow and fast, with worst cases of 0.65 and 0.77 uA on
 the bias of that time; CI now runs them at tt only, to stay within its time. Track mode therefore reads the
 dark level to a few percent of full scale, and the frame is the precise mode.
@@ -354,15 +354,17 @@ bottom plate, shielded from the substrate by a ``vdd`` plane and ring, and its w
 ``vdd`` shields, so its parasitics to ``vss`` are 3.6 fF in the extraction. The ``supply_step``
 bench steps ``vdd`` by +100 or -100 mV at 0.1 us after the HOLD edge, mid-HOLD, and 1 us and
 0.5 us before the read, each against the same run without the step. The worst of the eight
-moves the pedestal by 2.0 nA at tt, 2.9 nA at slow and 9.7 nA at fast in the |run|.
+moves the pedestal by 7.0 nA at tt, 5.4 nA at slow and 9.1 nA at fast in the |run|. In the drawn
+bias ``pbf``, which sets I_B0 through its output mirror, is its filter capacitor's bottom plate
+over a ``vdd`` plane and runs between ``vdd`` guard lines, and ``mnd`` is 6 um long.
 
 Power-up with the enable high
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The wake timer's capacitor returns to ``vdd``, so ``vdd`` rising with ``en`` already high is a
 wake like any other. The ``powerup`` bench raises ``vddd`` and the enable first and ``vdd`` over
-1 us, then samples at 6 us. The first frame's pedestal is at most 13.7 nA, and ``out`` is within
-0.5% of its final value 2.9 us after ``vdd`` passes 95% at slow, in the |run|.
+1 us, then samples at 6 us. The first frame's pedestal is at most 15.8 nA, and ``out`` is within
+0.5% of its final value 2.75 us after ``vdd`` passes 95% at slow, in the |run|.
 
 Noise as the converter reads it
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -373,8 +375,8 @@ the read subtracts the same device's noise a hold later, so the two cancel below
 1/(2 pi T) and add above it. The estimate takes each device's read-path density from ``.noise``
 in HOLD and its sampled density from ``.noise`` of ``g`` in SAMPLE times gm of M1, and combines
 them for a hold of 20 cycles. It is 7.9, 6.5 and 9.6 nA rms at tt, slow and fast in the |run|,
-of which the read path alone is 5.7, 4.7 and 7.1 nA and the sampled part 7.0, 5.8 and 8.1 nA.
-For ``out`` alone it is 8.9, 7.3 and 11.0 nA. The bias gives 57 to 61% of the combined power,
+of which the read path alone is 5.8, 4.7 and 7.1 nA and the sampled part 7.0, 5.8 and 8.1 nA.
+For ``out`` alone it is 9.0, 7.3 and 11.1 nA. The bias gives 56 to 60% of the combined power,
 so the 6 nA row at fast and the 25% share are not met and stay on the pending list.
 
 .. include:: datasheet_tables.rst
@@ -429,10 +431,13 @@ Layout
 ------
 
 The drawn core holds the input stage, the memory transistor with its cascode and hold
-capacitor, the memory amplifier and the switches S0, S1 and S2. It covers 15,523 um2 (141.7 by
-109.6 um) and passes the kit's DRC deck and LVS in the core's own sign-off configuration. The
-bias, the op-amp with Rf and Cf, and the phase driver are not drawn yet. Their area is estimated
-in the table Estimated area of the channel above.
+capacitor, the memory amplifier and the switches S0, S1 and S2. It covers 15,467 um2 and passes
+the kit's DRC deck and LVS in the core's own sign-off configuration. The bias is drawn too and
+covers 34,913 um2 with its six MIM capacitors over its resistors. It passes DRC, LVS and its
+start-up row in its own configuration, and every bench of the channel simulates both blocks
+extracted (doc/drawn_bias.rst lists the rows that this moved). The op-amp with Rf and Cf and the
+phase driver are not drawn yet. Their area is estimated in the table Estimated area of the
+channel above.
 
 .. figure:: core_layout.png
    :alt: layout of the drawn core
@@ -440,6 +445,13 @@ in the table Estimated area of the channel above.
    The drawn core as ``make layout-picture`` draws it from the layout that ``make layout``
    builds: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter
    and booster capacitors above.
+
+.. figure:: bias_layout.png
+   :alt: layout of the drawn bias
+
+   The drawn bias: output mirrors at the bottom edge, then the beta multiplier, the filter
+   mirrors, the bypass switches and the wake logic in rows, the rppd resistors on top under the
+   MIM capacitors, with ``cfp`` over its ``vdd`` plane at top left.
 
 The sequencer goes through the kit's stock OpenROAD flow, which places and routes it as a
 block of its own.

@@ -533,7 +533,8 @@ Metal5 ring round it. We changed three things, in turn:
   reads 7.6, 5.9 and 9.7 nA at typical, slow and fast, where the step 1 us before the read is
   now the worst at every corner.
 
-The raised row and the plane took the bias to 35,186 um2.
+The raised row and the plane took the bias to 35,186 um2, and with the start-up capacitor of the
+next section in the wake logic's row it covers 34,913 um2 (clean-clone CI run of 8f0e4d4).
 
 Start-up on the drawn bias
 --------------------------
@@ -561,3 +562,13 @@ The planted start-up bug had put ``ms1``'s gate on ``pwr``. With ``mcs`` the bia
 longer reaches its benches. The planted bug now puts the sense ``ms2``'s gate on ``pwr`` in the
 schematic and the layout alike, which holds ``st`` low, and the bias never starts (a scratch run
 at typical read 20 us from the enable edge and 24 us on the ramp, the lengths of their windows).
+
+The loop benches on the extracted bias
+--------------------------------------
+
+On the extracted bias the operating point of ``stab_in`` at 10 uA failed at typical: gmin and
+source stepping both gave up on the long rppd chains of the bias filters, whose joints carry only
+femtofarads, and the transient operating point stopped at a step too small. The clean-clone CI run
+of b07aa94 caught it as an ngspice error. The deck now puts a 1 TOhm shunt on every node
+(``.option rshunt``), and all four points converge at the first try. At 0 uA, where both
+converged, the phase margin moved from 67.378 to 67.382 degrees.

@@ -326,5 +326,7 @@ the run that covers it. No limit of the specification was eased.
        faults run after them, and the extraction of each drawn block adds nodes to every frame.
      - medium
      - CI prints each run's time. The drawn bias comes in first, and the frame is shortened
-       before any corner, row or fault is dropped.
+       before any corner, row or fault is dropped. With the bias extracted the frames took 12.9 to
+       13.2 minutes, and the configurations now run side by side: the clean-clone CI run of
+       8f0e4d4 took 28 minutes 3 seconds.
      - CI's run times of ``frame`` and the faults.

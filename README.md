@@ -29,43 +29,41 @@ configuration ends **SIGNOFF OPEN**: every row is met except the two own noise r
 which stand in signoff/pending with their best figures and three recorded attempts each. The
 figures below are copied from the tables that `signoff run` wrote (build/signoff/kirdarkcancel,
 build/signoff/core and build/signoff/bias, each under spec/table.md) when `.ci/run` ran on a
-clean clone of revision 3cdea46 on 2026-12-23, with an empty HOME. That CI run took 21 minutes 45 seconds on 8
+clean clone of revision 8f0e4d4 on 2026-12-24, with an empty HOME. That CI run took 28 minutes 3 seconds on 8
 cores and exited 0. The full datasheet, with
 every row at each corner, the modes, the model's parameters, power, noise and area, is
 [doc/datasheet.rst](doc/datasheet.rst). Its tables were written by scripts/datasheet_tables.tcl
 from the same run.
 
-The core is drawn. Every bench that instantiates it simulates Magic's extraction of that layout,
-with the other blocks as xschem schematics carrying estimated wire loads. The bias is drawn too
-and signed off alone on its extraction, but the models configuration still simulates its
-schematic, because on the extraction the wake took 5.4 us at typical; signoff/pending holds that
-item. The benches that open
-a loop inside the core (stab_in, stab_mem, stab_sample, noise), offset and startup run on
-schematics only. Note that `signoff` prints "met on the schematic" for every row of the models
+The core and the bias are drawn. Every bench simulates Magic's extraction of their layouts,
+with the other blocks as xschem schematics carrying estimated wire loads. The benches that open
+a loop inside the core (stab_in, stab_mem, stab_sample, noise) run on the core's schematic with
+the extracted bias, and offset and startup have the extracted bias and no core. The rows that the
+drawn bias moved by more than 1% of their limits are listed in doc/drawn_bias.rst. Note that `signoff` prints "met on the schematic" for every row of the models
 configuration, because some blocks stay schematic there. Only the core's own configuration
 labels its row extracted. Rows with mismatch ran 10 fixed-seed samples.
 
 | Row | Limit | Worst | Unit | Where | Netlist of the core | Status |
 |---|---|---|---|---|---|---|
-| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 27.0 | nA | fast, 10 samples | extracted | met |
-| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.0011 | % | slow | extracted | met |
+| Residual pedestal, 10 uA dark, 10 us hold, zero signal, no trim | at most 200 | 46.0 | nA | fast, 10 samples | extracted | met |
+| Integral nonlinearity over 0 to 20 uA, of full scale | at most 0.5 | 0.0029 | % | slow | extracted | met |
 | Wake from the enable edge, 0.5% of final, 10 uA tracked | at most 5 | 2.89 | us | slow | extracted | met |
 | Read-phase settling to 0.5% of the step (both configurations) | at most 2 | 1.25 | us | slow | extracted | met |
-| Input node movement over 0 to 30 uA | at most 20 | 1.03 | mV | slow | extracted | met |
-| Active power from both supplies | at most 1.4 | 0.721 | mW | tt | extracted | met |
+| Input node movement over 0 to 30 uA | at most 20 | 1.02 | mV | slow | extracted | met |
+| Active power from both supplies | at most 1.4 | 0.754 | mW | tt | extracted | met |
 | Power-down current from both supplies | at most 1 | 0.758 | uA | fast | extracted | met |
 | Input-referred noise of `out` - `vref`, .noise of the read path and of `g` in SAMPLE, combined by device (stretch) | at most 15 | 9.55 | nA | fast | schematic | met |
-| Hold droop over 100 us at 85 C (stretch) | at most 50 | 0.936 | nA | fast | extracted | met |
+| Hold droop over 100 us at 85 C (stretch) | at most 50 | 0.940 | nA | fast | extracted | met |
 | One frame with the sequencer, read at typical | 9.7 to 10.3 | 9.86 | uA | tt | extracted | met |
 | One frame with the sequencer, read at every corner | 8.5 to 11.5 | 8.98 | uA | fast | extracted | met |
-| Transimpedance loop phase margin, loaded by the core | at least 60 | 74.2 | deg | fast | extracted | met |
+| Transimpedance loop phase margin, loaded by the core | at least 60 | 74.7 | deg | fast | extracted | met |
 | Input regulated-cascode loop phase margin | at least 60 | 66.3 | deg | fast | schematic | met |
 | Memory regulated-cascode loop phase margin | at least 60 | 86.1 | deg | fast | schematic | met |
 | Memory loop phase margin while sampling | at least 60 | 87.3 | deg | fast | schematic | met |
-| Bias start-up from the enable edge | at most 2 | 1.71 | us | slow | no core | met |
+| Bias start-up from the enable edge | at most 2 | 1.74 | us | slow | extracted bias, no core | met |
 | Bias start-up from the enable edge, on the extracted bias (bias configuration) | at most 2 | 1.73 | us | slow | extracted bias, no core | met |
-| Bias start-up on a 100 us supply ramp | at most 2 | 0 | us | every corner | no core | met |
-| Model against transistors on residual pedestal | at most 20 | 0.087 | nA | tt | model against extracted | met |
+| Bias start-up on a 100 us supply ramp | at most 2 | 0 | us | every corner | extracted bias, no core | met |
+| Model against transistors on residual pedestal | at most 20 | 1.02 | nA | slow | model against extracted | met |
 | Sequencer bench with the model, failures (RTL and gates, both modes) | at most 0 | 0 | | tt | model | met |
 | Reset test in Icarus, unknown outputs at any change after reset | at most 0 | 0 | | tt | RTL and gates | met |
 | Stock OpenROAD flow, routing violations | at most 0 | 0 | | | routed sequencer | met |
@@ -74,28 +72,28 @@ labels its row extracted. Rows with mismatch ran 10 fixed-seed samples.
 | Least break-before-make gap (own row) | at least 1 | 1.69 | ns | tt | extracted | met |
 | Greatest break-before-make gap (own row) | at most 5 | 1.83 | ns | slow | extracted | met |
 | Time with S1 and S2 both closed, from vdd without vddd (own row) | at most 0 | 0 | ns | every corner | extracted | met |
-| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 13.9 | nA | fast | extracted | met |
-| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.360 | mV | fast | no core | met |
-| Track-mode intercept, nominal (own row) | at most 0.2 | 0.063 | uA | fast | extracted | met |
-| Track-mode intercept, worst of 10 samples (own row) | at most 1 | 0.766 | uA | tt (samples at tt only) | extracted | met |
+| Pedestal of the frame after 30 uA through WAKE and SAMPLE (own row) | at most 200 | 14.7 | nA | fast | extracted | met |
+| Op-amp offset, sigma of 10 samples (own row) | at most 1 | 0.736 | mV | slow | extracted bias, no core | met |
+| Track-mode intercept, nominal (own row) | at most 0.2 | 0.059 | uA | fast | extracted | met |
+| Track-mode intercept, worst of 10 samples (own row) | at most 1 | 0.501 | uA | tt (samples at tt only) | extracted | met |
 | `out` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.000001 | V | fast | extracted | met |
-| `vref` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.0000001 | V | fast | extracted | met |
-| Wake after 2 ms of SLEEP (own row) | at most 5 | 2.37 | us | slow | extracted | met |
+| `vref` parked at `vss` over 2 ms of SLEEP (own row) | at most 0.05 | 0.0000008 | V | tt | extracted | met |
+| Wake after 2 ms of SLEEP (own row) | at most 5 | 2.45 | us | slow | extracted | met |
 | Wake from the filter nodes at 0 V, at vdd and near their operating value (own row) | at most 3 | 2.90 | us | slow, filters at vdd | extracted | met |
-| Pedestal change for a 100 mV vdd step 0.1 us after the HOLD edge, mid-HOLD, or 1 or 0.5 us before the read, both signs (own row) | at most 10 | 9.69 | nA | fast (2.0 at tt, 2.9 at slow) | extracted | met |
-| Pedestal after the 63-cycle hold, 10 samples (own row) | at most 200 | 26.7 | nA | fast | extracted | met |
+| Pedestal change for a 100 mV vdd step 0.1 us after the HOLD edge, mid-HOLD, or 1 or 0.5 us before the read, both signs (own row) | at most 10 | 9.08 | nA | fast (7.0 at tt, 5.4 at slow) | extracted | met |
+| Pedestal after the 63-cycle hold, 10 samples (own row) | at most 200 | 45.7 | nA | fast | extracted | met |
 | Noise of `out` - `vref` at fast, combined estimate (own row) | at most 6 | 9.55 | nA | fast | schematic | **pending** |
-| Bias share of the combined noise power of `out` - `vref` (own row) | at most 25 | 60.5 | % | fast | schematic | **pending** |
+| Bias share of the combined noise power of `out` - `vref` (own row) | at most 25 | 59.9 | % | fast | schematic | **pending** |
 | Power-down current from `vdd` alone (own row) | at most 0.05 | 0.005 | uA | fast | extracted | met |
 | Power-down current with the modes' logic (own row) | at most 0.91 | 0.758 | uA | fast | extracted | met |
-| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.675 | nA | fast | model against extracted | met |
-| Model against transistors, 50 us hold (own row) | at most 20 | 0.208 | nA | fast | model against extracted | met |
-| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.271 | nA | fast | model against extracted | met |
+| Model against transistors, 10 uA read in a frame (own row) | at most 20 | 0.201 | nA | fast | model against extracted | met |
+| Model against transistors, 50 us hold (own row) | at most 20 | 0.763 | nA | tt | model against extracted | met |
+| Model against transistors, next frame with the dark current stepped (own row) | at most 20 | 0.694 | nA | tt | model against extracted | met |
 | Model's transimpedance from the tia block run (own row) | 42.5 to 57.5 | 44.9 | kOhm | fast | no core | met |
-| Model against transistors, 10 uA read in track mode (own row) | at most 20 | 0.191 | nA | fast | model against extracted | met |
-| Model against transistors, 63-cycle hold at 85 C (own row) | at most 20 | 1.77 | nA | slow | model against extracted | met |
-| First frame's pedestal after a power-up with `en` high, 1 us `vdd` ramp (own row) | at most 50 | 13.7 | nA | fast | extracted | met |
-| Wake from `vdd` at 95% with `en` high (own row) | at most 5 | 2.89 | us | slow | extracted | met |
+| Model against transistors, 10 uA read in track mode (own row) | at most 20 | 0.218 | nA | fast | model against extracted | met |
+| Model against transistors, 63-cycle hold at 85 C (own row) | at most 20 | 2.88 | nA | slow | model against extracted | met |
+| First frame's pedestal after a power-up with `en` high, 1 us `vdd` ramp (own row) | at most 50 | 15.8 | nA | fast | extracted | met |
+| Wake from `vdd` at 95% with `en` high (own row) | at most 5 | 2.75 | us | slow | extracted | met |
 
 The noise estimate now adds, device by device, the noise sampled onto `g` in SAMPLE to the read
 path's, with the correlation that a 20-cycle hold leaves (4 and 63 cycles are printed beside
@@ -106,18 +104,21 @@ larger beta-multiplier core, and low-gm mirror outputs on top of both. Each met 
 lost a row that the design meets today: a start-up row, wake from the filter states or the
 track intercept. doc/design_notes.rst explains why.
 
-A 100 mV step of `vdd` at any of four moments of HOLD now moves the pedestal by at most 9.7 nA.
+A 100 mV step of `vdd` at any of four moments of HOLD now moves the pedestal by at most 9.1 nA.
 The filter resistors' bodies sit on their capacitors' rails, `g` is the hold capacitor's bottom
 plate over a shielded plane with its wiring shielded, S0 is a PMOS alone, and `vref`'s filter is
-split between `vdd` and `vss`. With `en` already high when `vdd` rises, the wake timer now starts
-from `vdd`, so the first frame reads within 14 nA. doc/design_notes.rst has the steps.
+split between `vdd` and `vss`. In the drawn bias `pbf` is likewise its capacitor's bottom plate
+over a `vdd` plane, between `vdd` guard lines, and the wake logic has a row of its own away from
+the filter nodes. With `en` already high when `vdd` rises, the wake timer now starts
+from `vdd`, so the first frame reads within 16 nA. doc/design_notes.rst has the steps.
 
 The transistor pedestal at nominal is only -12 to -15 nA, so a null model that predicts zero
 would also meet the 20 nA agreement row, and the 63-cycle hold cannot tell them apart either.
 The `model` bench prints what such a model misses by. The 10 uA read in a frame and the track
 read tell the two apart: the null model misses them by 140 to 1,140 nA and 194 to 1,196 nA.
 
-Five planted faults run in CI, and each is caught: the bias start-up slip (`bias_startup_ramp`),
+Five planted faults run in CI, and each is caught: the start-up sense slip in the bias's
+schematic and layout (`bias_startup_ramp`),
 Rf drawn at half its length (`model_rt`), the HOLD count one cycle short (`logic_bench`), the S1
 gate via missing in the core's layout (LVS in core.toml) and the Via2 missing from r1's lead in
 the bias's layout (LVS in bias.toml).
@@ -125,8 +126,8 @@ the bias's layout (LVS in bias.toml).
 The drawn core passes the kit's DRC deck with zero errors and matches its schematic in LVS
 (`signoff run signoff/core.toml`). It covers 15,467 um2, and its extracted wiring adds 346 fF,
 more than before because `g` now couples to its `vdd` shields instead of the substrate. The drawn bias passes the same checks in `signoff run signoff/bias.toml`
-in the same CI run. It covers 27,139 um2 with its six MIM capacitors over the resistors and the
-wake logic, its extracted wiring adds 1,695 fF, and on that extraction it starts within 1% in
+in the same CI run. It covers 34,913 um2 with its six MIM capacitors over the resistors and the
+wake logic, its extracted wiring adds 2,003 fF, and on that extraction it starts within 1% in
 1.73 us at slow.
 Both blocks pass the kit's antenna rules (`make antenna`). The op-amp with Rf and Cf and the
 phase driver are not drawn yet.
@@ -138,7 +139,7 @@ against dark current); each names the revision it was run on.
 
 ![The drawn core: memory, amplifier and switches at left, input stage at right, the hold, I_B0 filter and booster capacitors above](doc/core_layout.png)
 
-![The drawn bias: output mirrors at the bottom edge, the beta multiplier, the filter mirrors and the wake logic above, the rppd resistors on top under the MIM capacitors](doc/bias_layout.png)
+![The drawn bias: output mirrors at the bottom edge, the beta multiplier, the filter mirrors, the bypass switches and the wake logic in rows above, the rppd resistors on top under the MIM capacitors, cfp over its vdd plane at top left](doc/bias_layout.png)
 
 One frame at typical from the `frame` bench of the same CI run, with the core extracted, drawn by
 scripts/plot_frame.tcl:
