@@ -1,255 +1,170 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.8RC file_version=1.3}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {lshift} 0 -220 0 0 0.6 0.6 {}
-C {iopin.sym} 0 -120 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 120 -120 0 0 {name=p2 lab=vddd}
-C {iopin.sym} 240 -120 0 0 {name=p3 lab=vss}
-C {ipin.sym} 360 -120 0 0 {name=p4 lab=in}
-C {opin.sym} 480 -120 0 0 {name=p5 lab=out}
-C {opin.sym} 600 -120 0 0 {name=p6 lab=out_b}
-T {input complement} 0 40 0 0 0.45 0.45 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 80 140 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 40 140 0 0 {name=l1 sig_type=std_logic lab=in}
-C {lab_pin.sym} 120 140 0 1 {name=l2 sig_type=std_logic lab=in_b}
-T {kit cell, vddd logic} 20 210 0 0 0.25 0.25 {}
-T {cross-coupled stage} 0 260 0 0 0.45 0.45 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 360 0 0 {name=M1
-l=0.45u
-w=3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 100 330 100 310 {lab=a}
-C {lab_pin.sym} 100 310 0 1 {name=l3 sig_type=std_logic lab=a}
-C {lab_pin.sym} 60 360 0 0 {name=l4 sig_type=std_logic lab=in}
-N 100 390 100 410 {lab=vss}
-C {lab_pin.sym} 100 410 0 1 {name=l5 sig_type=std_logic lab=vss}
-N 100 360 170 360 {lab=vss}
-C {lab_pin.sym} 170 360 0 1 {name=l6 sig_type=std_logic lab=vss}
-T {3 um: flips from 0.9 V at ss} 20 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 360 0 0 {name=M2
-l=0.45u
-w=3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 480 330 480 310 {lab=b}
-C {lab_pin.sym} 480 310 0 1 {name=l7 sig_type=std_logic lab=b}
-C {lab_pin.sym} 440 360 0 0 {name=l8 sig_type=std_logic lab=in_b}
-N 480 390 480 410 {lab=vss}
-C {lab_pin.sym} 480 410 0 1 {name=l9 sig_type=std_logic lab=vss}
-N 480 360 550 360 {lab=vss}
-C {lab_pin.sym} 550 360 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {as M1} 400 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 360 0 0 {name=M3
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 860 330 860 310 {lab=vdd}
-C {lab_pin.sym} 860 310 0 1 {name=l11 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 360 0 0 {name=l12 sig_type=std_logic lab=b}
-N 860 390 860 410 {lab=a}
-C {lab_pin.sym} 860 410 0 1 {name=l13 sig_type=std_logic lab=a}
-N 860 360 930 360 {lab=vdd}
-C {lab_pin.sym} 930 360 0 1 {name=l14 sig_type=std_logic lab=vdd}
-T {0.3/2: weak against M1} 780 430 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 360 0 0 {name=M4
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 1240 330 1240 310 {lab=vdd}
-C {lab_pin.sym} 1240 310 0 1 {name=l15 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 360 0 0 {name=l16 sig_type=std_logic lab=a}
-N 1240 390 1240 410 {lab=b}
-C {lab_pin.sym} 1240 410 0 1 {name=l17 sig_type=std_logic lab=b}
-N 1240 360 1310 360 {lab=vdd}
-C {lab_pin.sym} 1310 360 0 1 {name=l18 sig_type=std_logic lab=vdd}
-T {as M3} 1160 430 0 0 0.25 0.25 {}
-T {output buffers} 0 480 0 0 0.45 0.45 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 580 0 0 {name=M5
-l=0.45u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 100 550 100 530 {lab=out}
-C {lab_pin.sym} 100 530 0 1 {name=l19 sig_type=std_logic lab=out}
-C {lab_pin.sym} 60 580 0 0 {name=l20 sig_type=std_logic lab=a}
-N 100 610 100 630 {lab=vss}
-C {lab_pin.sym} 100 630 0 1 {name=l21 sig_type=std_logic lab=vss}
-N 100 580 170 580 {lab=vss}
-C {lab_pin.sym} 170 580 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {0.6 um: wire and gate load} 20 650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 580 0 0 {name=M6
-l=0.45u
-w=1.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 480 550 480 530 {lab=vdd}
-C {lab_pin.sym} 480 530 0 1 {name=l23 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 580 0 0 {name=l24 sig_type=std_logic lab=a}
-N 480 610 480 630 {lab=out}
-C {lab_pin.sym} 480 630 0 1 {name=l25 sig_type=std_logic lab=out}
-N 480 580 550 580 {lab=vdd}
-C {lab_pin.sym} 550 580 0 1 {name=l26 sig_type=std_logic lab=vdd}
-T {2.5x M5 for equal edges} 400 650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 840 580 0 0 {name=M7
-l=0.45u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 860 550 860 530 {lab=out_b}
-C {lab_pin.sym} 860 530 0 1 {name=l27 sig_type=std_logic lab=out_b}
-C {lab_pin.sym} 820 580 0 0 {name=l28 sig_type=std_logic lab=b}
-N 860 610 860 630 {lab=vss}
-C {lab_pin.sym} 860 630 0 1 {name=l29 sig_type=std_logic lab=vss}
-N 860 580 930 580 {lab=vss}
-C {lab_pin.sym} 930 580 0 1 {name=l30 sig_type=std_logic lab=vss}
-T {as M5} 780 650 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 580 0 0 {name=M8
-l=0.45u
-w=1.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 1240 550 1240 530 {lab=vdd}
-C {lab_pin.sym} 1240 530 0 1 {name=l31 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1200 580 0 0 {name=l32 sig_type=std_logic lab=b}
-N 1240 610 1240 630 {lab=out_b}
-C {lab_pin.sym} 1240 630 0 1 {name=l33 sig_type=std_logic lab=out_b}
-N 1240 580 1310 580 {lab=vdd}
-C {lab_pin.sym} 1310 580 0 1 {name=l34 sig_type=std_logic lab=vdd}
-T {as M6} 1160 650 0 0 0.25 0.25 {}
-T {vddd detector} 0 700 0 0 0.45 0.45 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 80 800 0 0 {name=M9
-l=0.45u
-w=0.6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 100 770 100 750 {lab=absent}
-C {lab_pin.sym} 100 750 0 1 {name=l35 sig_type=std_logic lab=absent}
-C {lab_pin.sym} 60 800 0 0 {name=l36 sig_type=std_logic lab=vddd}
-N 100 830 100 850 {lab=vss}
-C {lab_pin.sym} 100 850 0 1 {name=l37 sig_type=std_logic lab=vss}
-N 100 800 170 800 {lab=vss}
-C {lab_pin.sym} 170 800 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {0.6 um: releases near 0.8 V} 20 870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 800 0 0 {name=M10
-l=10u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 480 770 480 750 {lab=vdd}
-C {lab_pin.sym} 480 750 0 1 {name=l39 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 440 800 0 0 {name=l40 sig_type=std_logic lab=present}
-N 480 830 480 850 {lab=absent}
-C {lab_pin.sym} 480 850 0 1 {name=l41 sig_type=std_logic lab=absent}
-N 480 800 550 800 {lab=vdd}
-C {lab_pin.sym} 550 800 0 1 {name=l42 sig_type=std_logic lab=vdd}
-T {0.3/10: weak keeper} 400 870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 840 800 0 0 {name=M11
-l=0.45u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 860 770 860 750 {lab=vdd}
-C {lab_pin.sym} 860 750 0 1 {name=l43 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 800 0 0 {name=l44 sig_type=std_logic lab=vdd}
-N 860 830 860 850 {lab=absent}
-C {lab_pin.sym} 860 850 0 1 {name=l45 sig_type=std_logic lab=absent}
-N 860 800 930 800 {lab=vdd}
-C {lab_pin.sym} 930 800 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {4 um, off: leaks 5x M9} 780 870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1220 800 0 0 {name=M12
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 1240 770 1240 750 {lab=present}
-C {lab_pin.sym} 1240 750 0 1 {name=l47 sig_type=std_logic lab=present}
-C {lab_pin.sym} 1200 800 0 0 {name=l48 sig_type=std_logic lab=absent}
-N 1240 830 1240 850 {lab=vss}
-C {lab_pin.sym} 1240 850 0 1 {name=l49 sig_type=std_logic lab=vss}
-N 1240 800 1310 800 {lab=vss}
-C {lab_pin.sym} 1310 800 0 1 {name=l50 sig_type=std_logic lab=vss}
-T {0.3/2: limits crowbar} 1160 870 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 80 1020 0 0 {name=M13
-l=2u
-w=0.3u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-N 100 990 100 970 {lab=vdd}
-C {lab_pin.sym} 100 970 0 1 {name=l51 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 60 1020 0 0 {name=l52 sig_type=std_logic lab=absent}
-N 100 1050 100 1070 {lab=present}
-C {lab_pin.sym} 100 1070 0 1 {name=l53 sig_type=std_logic lab=present}
-N 100 1020 170 1020 {lab=vdd}
-C {lab_pin.sym} 170 1020 0 1 {name=l54 sig_type=std_logic lab=vdd}
-T {0.3/2: limits crowbar} 20 1090 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 1020 0 0 {name=M14
-l=0.45u
-w=1u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-N 480 990 480 970 {lab=b}
-C {lab_pin.sym} 480 970 0 1 {name=l55 sig_type=std_logic lab=b}
-C {lab_pin.sym} 440 1020 0 0 {name=l56 sig_type=std_logic lab=absent}
-N 480 1050 480 1070 {lab=vss}
-C {lab_pin.sym} 480 1070 0 1 {name=l57 sig_type=std_logic lab=vss}
-N 480 1020 550 1020 {lab=vss}
-C {lab_pin.sym} 550 1020 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {1 um: overrides M4 in sleep} 400 1090 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 840 1020 0 0 {name=C1
-model=cap_cmim
-w=3e-6
-l=3e-6
-m=1
-spiceprefix=X}
-C {lab_pin.sym} 840 990 0 1 {name=l59 sig_type=std_logic lab=absent}
-C {lab_pin.sym} 840 1050 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {14 fF: sets power-up state} 780 1090 0 0 0.25 0.25 {}
-T {wire load} 0 1140 0 0 0.45 0.45 {}
-C {sg13g2_pr/cap_cpara.sym} 80 1240 0 0 {name=C2
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 80 1210 0 1 {name=l61 sig_type=std_logic lab=out}
-C {lab_pin.sym} 80 1270 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {wire estimate} 20 1310 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 460 1240 0 0 {name=C3
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {lab_pin.sym} 460 1210 0 1 {name=l63 sig_type=std_logic lab=out_b}
-C {lab_pin.sym} 460 1270 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {wire estimate} 400 1310 0 0 0.25 0.25 {}
+C {iopin.sym} -340 -200 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 1760 100 0 1 {name=p2 lab=vddd}
+C {iopin.sym} -340 300 0 1 {name=p3 lab=vss}
+C {ipin.sym} -240 450 0 0 {name=p4 lab=in}
+C {opin.sym} -300 0 0 1 {name=p5 lab=out}
+C {opin.sym} 1340 0 0 0 {name=p6 lab=out_b}
+T {lshift} -340 -360 0 0 0.4 0.4 {}
+T {out buffer} -60 -260 0 0 0.3 0.3 {}
+T {cross-coupled latch} 300 -260 0 0 0.3 0.3 {}
+T {out_b buffer} 1060 -260 0 0 0.3 0.3 {}
+T {vddd detector} 1500 -260 0 0 0.3 0.3 {}
+T {input complement} -340 380 0 0 0.3 0.3 {}
+N -340 -200 2060 -200 {lab=vdd}
+N -340 300 2060 300 {lab=vss}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} -100 450 0 0 {name=x1 VDD=vddd VSS=vss prefix=sg13g2_}
+T {kit cell on vddd} -140 480 0 0 0.2 0.2 {}
+N -240 450 -140 450 {lab=in}
+N -60 450 0 450 {lab=in_b}
+C {lab_pin.sym} 0 450 0 1 {name=l1 sig_type=std_logic lab=in_b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 280 100 0 0 {name=M1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {3 um, flips from 0.9 V at ss} 360 85 0 0 0.2 0.2 {}
+N 220 100 260 100 {lab=in}
+C {lab_pin.sym} 220 100 0 0 {name=l2 sig_type=std_logic lab=in}
+N 300 130 300 300 {lab=vss}
+N 300 100 320 100 {lab=vss}
+N 320 100 320 300 {lab=vss}
+N 300 0 300 70 {lab=a}
+C {sg13g2_pr/sg13_hv_nmos.sym} 920 100 0 1 {name=M2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as M1} 960 125 0 0 0.2 0.2 {}
+N 940 100 980 100 {lab=in_b}
+C {lab_pin.sym} 980 100 0 1 {name=l3 sig_type=std_logic lab=in_b}
+N 900 130 900 300 {lab=vss}
+N 900 100 880 100 {lab=vss}
+N 880 100 880 300 {lab=vss}
+N 900 40 900 70 {lab=b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -100 0 1 {name=M3 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.3/2, weak against M1} 360 -90 0 0 0.2 0.2 {}
+N 300 -130 300 -200 {lab=vdd}
+N 300 -100 280 -100 {lab=vdd}
+N 280 -100 280 -200 {lab=vdd}
+N 300 -70 300 -40 {lab=a}
+N 300 -40 300 0 {lab=a}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 -100 0 0 {name=M4 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as M3} 960 -115 0 0 0.2 0.2 {}
+N 900 -130 900 -200 {lab=vdd}
+N 900 -100 920 -100 {lab=vdd}
+N 920 -100 920 -200 {lab=vdd}
+N 900 -70 900 -40 {lab=b}
+N 900 -40 900 0 {lab=b}
+N 900 0 900 40 {lab=b}
+N 300 -40 520 -40 {lab=a}
+N 520 -40 680 -100 {lab=a}
+N 680 -100 860 -100 {lab=a}
+C {lab_wire.sym} 420 -40 0 0 {name=l4 sig_type=std_logic lab=a}
+N 900 -40 680 -40 {lab=b}
+N 680 -40 520 -100 {lab=b}
+N 520 -100 340 -100 {lab=b}
+C {lab_wire.sym} 800 -40 0 0 {name=l5 sig_type=std_logic lab=b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 60 100 0 1 {name=M5 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.6 um, wire and gate load} 10 150 0 1 0.2 0.2 {}
+N 40 130 40 300 {lab=vss}
+N 40 100 20 100 {lab=vss}
+N 20 100 20 300 {lab=vss}
+N 40 0 40 70 {lab=out}
+C {sg13g2_pr/sg13_hv_pmos.sym} 60 -100 0 1 {name=M6 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2.5 x M5 for equal edges} 10 -50 0 1 0.2 0.2 {}
+N 40 -130 40 -200 {lab=vdd}
+N 40 -100 20 -100 {lab=vdd}
+N 20 -100 20 -200 {lab=vdd}
+N 40 -70 40 0 {lab=out}
+N 40 0 -200 0 {lab=out}
+N -200 0 -300 0 {lab=out}
+N 80 -100 120 -100 {lab=a}
+N 120 -100 120 0 {lab=a}
+N 120 0 120 100 {lab=a}
+N 80 100 120 100 {lab=a}
+N 120 0 300 0 {lab=a}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1120 100 0 0 {name=M7 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {as M5} 1200 85 0 0 0.2 0.2 {}
+N 1140 130 1140 300 {lab=vss}
+N 1140 100 1160 100 {lab=vss}
+N 1160 100 1160 300 {lab=vss}
+N 1140 0 1140 70 {lab=out_b}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1120 -100 0 0 {name=M8 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as M6} 1200 -115 0 0 0.2 0.2 {}
+N 1140 -130 1140 -200 {lab=vdd}
+N 1140 -100 1160 -100 {lab=vdd}
+N 1160 -100 1160 -200 {lab=vdd}
+N 1140 -70 1140 0 {lab=out_b}
+N 1140 0 1240 0 {lab=out_b}
+N 1240 0 1340 0 {lab=out_b}
+N 1100 -100 1060 -100 {lab=b}
+N 1060 -100 1060 0 {lab=b}
+N 1060 0 1060 100 {lab=b}
+N 1100 100 1060 100 {lab=b}
+N 900 0 1060 0 {lab=b}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1820 100 0 0 {name=M9 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.6 um, releases near 0.8 V} 1870 150 0 0 0.2 0.2 {}
+N 1760 100 1800 100 {lab=vddd}
+N 1840 130 1840 300 {lab=vss}
+N 1840 100 1860 100 {lab=vss}
+N 1860 100 1860 300 {lab=vss}
+N 1840 0 1840 70 {lab=absent}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1860 -100 0 1 {name=M10 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.3/10, weak keeper} 1885 -135 0 0 0.2 0.2 {}
+N 1840 -130 1840 -200 {lab=vdd}
+N 1840 -100 1820 -100 {lab=vdd}
+N 1820 -100 1820 -200 {lab=vdd}
+N 1840 -70 1840 0 {lab=absent}
+N 1880 -100 1920 -100 {lab=present}
+N 1920 -100 1920 -40 {lab=present}
+N 1920 -40 2040 -40 {lab=present}
+C {lab_wire.sym} 2000 -40 0 0 {name=l6 sig_type=std_logic lab=present}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1620 -100 0 0 {name=M11 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {4 um and off,
+leaks 5 x M9} 1650 -55 0 0 0.2 0.2 {}
+N 1640 -130 1640 -200 {lab=vdd}
+N 1600 -100 1580 -100 {lab=vdd}
+N 1580 -100 1580 -200 {lab=vdd}
+N 1640 -100 1660 -100 {lab=vdd}
+N 1660 -100 1660 -200 {lab=vdd}
+N 1640 -70 1640 0 {lab=absent}
+N 1480 0 1640 0 {lab=absent}
+N 1640 0 1840 0 {lab=absent}
+N 1840 0 1960 0 {lab=absent}
+C {lab_wire.sym} 1560 0 0 0 {name=l7 sig_type=std_logic lab=absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2020 100 0 0 {name=M12 l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.3/2, limits crowbar} 2080 85 0 0 0.2 0.2 {}
+N 2040 130 2040 300 {lab=vss}
+N 2040 100 2060 100 {lab=vss}
+N 2060 100 2060 300 {lab=vss}
+N 2040 -40 2040 70 {lab=present}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -100 0 0 {name=M13 l=2u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {0.3/2, limits crowbar} 2080 -115 0 0 0.2 0.2 {}
+N 2040 -130 2040 -200 {lab=vdd}
+N 2040 -100 2060 -100 {lab=vdd}
+N 2060 -100 2060 -200 {lab=vdd}
+N 2040 -70 2040 -40 {lab=present}
+N 2000 -100 1960 -100 {lab=absent}
+N 1960 -100 1960 0 {lab=absent}
+N 1960 0 1960 100 {lab=absent}
+N 2000 100 1960 100 {lab=absent}
+C {sg13g2_pr/sg13_hv_nmos.sym} 680 100 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {1 um, overrides M4 in sleep} 640 125 0 1 0.2 0.2 {}
+N 620 100 660 100 {lab=absent}
+C {lab_pin.sym} 620 100 0 0 {name=l8 sig_type=std_logic lab=absent}
+N 700 130 700 300 {lab=vss}
+N 700 100 720 100 {lab=vss}
+N 720 100 720 300 {lab=vss}
+N 700 70 700 40 {lab=b}
+N 700 40 900 40 {lab=b}
+C {sg13g2_pr/cap_cmim.sym} 1480 -100 2 0 {name=C1 model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+T {14 fF, sets the
+power-up state} 1490 -55 0 0 0.2 0.2 {}
+N 1480 -130 1480 -200 {lab=vdd}
+N 1480 -70 1480 0 {lab=absent}
+C {sg13g2_pr/cap_cpara.sym} -200 150 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
+T {wire estimate} -190 200 0 0 0.2 0.2 {}
+N -200 0 -200 120 {lab=out}
+N -200 180 -200 300 {lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1240 150 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+T {wire estimate} 1250 200 0 0 0.2 0.2 {}
+N 1240 0 1240 120 {lab=out_b}
+N 1240 180 1240 300 {lab=vss}
