@@ -11,7 +11,7 @@ MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIG := signoff/kirdarkcancel.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-CELLS := bias rgc_in mem mem_amp tg_sample tg opamp lshift nonoverlap
+CELLS := bias rgc_in mem mem_amp tg_sample tg opamp lshift break_before_make nonoverlap
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/sequencer.spice
 
 .PHONY: all netlist layout layout-picture antenna flow flow-picture synth check test signoff extracted sim plots clean
@@ -71,6 +71,9 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/netlist $< > build/netlist/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { cat build/netlist/$*.log; echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# nonoverlap's netlist carries the channel it places three times
+build/netlist/nonoverlap.spice: xschem/nonoverlap.sym xschem/break_before_make.sch xschem/break_before_make.sym
 
 synth: build/synth/sequencer.json
 
