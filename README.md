@@ -222,7 +222,7 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf cells: bias and mem (drawn wired, with their symbols), rgc_in, mem_amp, tg_sample, tg, opamp, lshift, nonoverlap |
+| xschem | leaf cells: bias, mem, opamp, lshift, nonoverlap and its break_before_make channel (drawn wired, with their symbols), rgc_in, mem_amp, tg_sample, tg |
 | spice | upper levels: core, tia, phases, afe and the top, kirdarkcancel |
 | layout | core.tcl and bias.tcl, the Magic scripts that draw the core and the bias, their shared helpers in draw.tcl, and extblock.py |
 | crossings | the configuration of the corner crossings, run outside CI |
