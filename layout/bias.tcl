@@ -483,6 +483,7 @@ foreach names $capacitor_rows {
         set xtop [column [expr {$x1 + 3.0}] $top]
         set xbottom [column [expr {$xtop + 2.2}] $bottom]
         lappend plates [list $name $top $xtop top] [list $name $bottom $xbottom bottom]
+        set plate_columns($name) [list $xtop $xbottom]
         if {$bottom in $guarded} {
             guard $bottom $xbottom
         }
@@ -576,9 +577,7 @@ foreach plate $plates {
 }
 foreach name [array names capacitor] {
     if {[shielded $name]} {
-        set top [lsearch -inline -index 0 [lsearch -all -inline -index 3 $plates top] $name]
-        set bottom [lsearch -inline -index 0 [lsearch -all -inline -index 3 $plates bottom] $name]
-        shield_bottom_plate $name [lindex $top 2] [lindex $bottom 2]
+        shield_bottom_plate $name {*}$plate_columns($name)
     }
 }
 
