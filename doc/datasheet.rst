@@ -77,7 +77,9 @@ Pins
      - analog
      - 1.35 V (slow) to 1.67 V (fast), ``vss`` in SLEEP
      - the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by
-       1.2 pF to ``vdd`` and 0.3 pF to ``vss`` inside
+       1.2 pF to ``vdd`` and 0.3 pF to ``vss`` inside. Every figure is taken with ``vref``
+       unloaded. Capacitance on ``vref`` slows the wake of ``out``, though not that of ``out`` -
+       ``vref``. A converter that samples ``vref`` onto a capacitor reads it through a buffer.
    * - ``clk``
      - input
      - logic
@@ -162,6 +164,11 @@ Operating conditions
      -
      - 5
      - pF
+   * - Load on ``vref``
+     -
+     -
+     - none beyond a high-impedance input
+     -
 
 Every figure below is taken at one of three corners, which pair the process with the ends of
 both supply ranges and of the temperature range:
@@ -329,7 +336,7 @@ then place its light pulse inside HOLD and keep the LED on for no longer than it
 usually dominates a sensor's power. READ still comes at least 2 us after the HOLD edge, above
 the 1.3 us that the read needs to settle. Tie it to 20 (binary 010100) for the frame of the
 specification. After the longest hold, 63 cycles, the worst pedestal of 10 mismatch samples at
-fast (85 C) is 30.3 nA, against 30.6 nA after the 20-cycle hold, in the |run|.
+fast (85 C) is 45.7 nA, against 46.0 nA after the 20-cycle hold, in the |run|.
 
 Track mode
 ~~~~~~~~~~

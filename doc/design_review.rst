@@ -10,7 +10,8 @@ specification was built, which read the netlists, the extracted core and the wav
 clean-clone CI run, ran them outside the project, and read the plan for the modes and the drawn
 channel. Rows 31 to 34 come from a fourth round, after the modes were built, which read the bias
 netlist, the supply-step and noise decks and their waveforms, ran them outside the project, and
-hunted faults across the bias before it was drawn. The table gives the fix now in the design and
+hunted faults across the bias before it was drawn. Row 35 comes from a run outside the project
+of the wake at slow with capacitance on ``vref``. The table gives the fix now in the design and
 the run that covers it. No limit of the specification was eased.
 
 .. list-table::
@@ -330,3 +331,9 @@ the run that covers it. No limit of the specification was eased.
        13.2 minutes, and the configurations now run side by side: the clean-clone CI run of
        8f0e4d4 took 28 minutes 3 seconds.
      - CI's run times of ``frame`` and the faults.
+   * - 35
+     - Capacitance from ``vref`` to ``vss`` slows the wake of ``out``, which rides on ``vref``.
+     - medium
+     - The pin tables and operating conditions allow no load on ``vref`` beyond a
+       high-impedance input.
+     - No bench, since every bench leaves ``vref`` unloaded.

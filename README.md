@@ -155,7 +155,7 @@ scripts/plot_frame.tcl:
 | vss | supply | 0 V | ground and substrate |
 | in | input | near 0.7 V | photodiode cathode; the photocurrent leaves this node |
 | out | output | vref to vref + 1.1 V; vss in SLEEP | vref + Rt times the signal current, into up to 5 pF |
-| vref | output | 1.35 V (slow) to 1.67 V (fast), mean of the offset bench's samples; vss in SLEEP | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.2 pF to vdd and 0.3 pF to vss inside |
+| vref | output | 1.35 V (slow) to 1.67 V (fast), mean of the offset bench's samples; vss in SLEEP | the output's zero, a high-impedance sense for a pseudo-differential ADC, filtered by 1.2 pF to vdd and 0.3 pF to vss inside. Every figure is taken with vref unloaded. Capacitance on vref slows the wake of out, though not that of out - vref. A converter that samples vref onto a capacitor reads it through a buffer. |
 | clk | input | vddd | 2 MHz clock, free-running |
 | rst_n | input | vddd | asynchronous reset, active low |
 | en | input | vddd | a rising edge starts a frame; frames follow back to back while it stays high |
